@@ -1,0 +1,56 @@
+wasiq conversion gain, I/Q balance, device voltages and power
+
+.include ../ip/wasiq.sp
+.include ../ip/iq_core.sp
+.include ../ip/mixer_core.sp
+.include ../ip/bias.sp
+.include ../ip/rf_balun.sp
+.include ../ip/lo_coupler.sp
+.include ../ip/lo_transformer.sp
+.include hbt_nodes.inc
+
+.param plo=-4
+.param lo_skew_db=3
+.param prf=-40
+
+* open-circuit amplitudes of the 50 ohm sources
+.param rf_amplitude={sqrt(8*50*1e-3*10**(prf/10))}
+.param lo_amplitude={sqrt(8*50*1e-3*10**(plo/10))}
+
+* supply and reference
+* The reference is drawn from vdd, so the supply current already counts it once.
+vsupply vdd 0 {vdd}
+iref_source vdd iref 100u
+rref_source vdd iref 200k
+
+* RF at 5.8 GHz
+vrf rf_open 0 dc 0 sin(0 {rf_amplitude} 5.8g)
+rrf rf_open rf 50
+
+* LO at 5.76 GHz, ramped in over 5 ns
+blo lo_open 0 v = lo_amplitude*sin(2*pi*5.76e9*time)*min(time/5e-9, 1)
+rlo lo_open lo 50
+
+xdut rf lo if_i if_q iref vdd 0 wasiq loss_cpl_db={max(lo_skew_db, 0)} loss_thru_db={max(-lo_skew_db, 0)}
+
+* IF loads
+cload_i if_i 0 1p
+rload_i if_i 0 5k
+cload_q if_q 0 1p
+rload_q if_q 0 5k
+
+.options method=gear reltol=1e-4
+.tran 2p 55n 0 2p
+
+.save v(rf_open) v(lo_open) v(vdd) i(vsupply) v(if_i) v(if_q)
+.save v(xdut.lo_ip) v(xdut.lo_in) v(xdut.lo_qp) v(xdut.lo_qn)
+* CB unit current, the same device as in ifbw
+.save @q.xdut.xcore.xi.xcbp1.qnpn13g2[ic]
+
+.control
+set filetype=binary
+run
+write conv.raw
+.endc
+
+.end

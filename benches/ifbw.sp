@@ -1,0 +1,54 @@
+wasiq IF bandwidth with the quad held switched
+
+.include ../ip/iq_core.sp
+.include ../ip/mixer_core.sp
+.include ../ip/bias.sp
+
+.param lo_offset=0.4
+
+* supply and reference
+vsupply vdd 0 {vdd}
+iref_source vdd iref 100u
+rref_source vdd iref 200k
+
+xbias iref vb vlo_i vlo_q vdd 0 bias
+xcore rfp rfn vb lo_ip lo_in lo_qp lo_qn if_i if_q vdd 0 iq_core
+
+* quad held switched by a DC offset around the LO bias
+vhold_ip hold_ip vlo_i dc {lo_offset/2}
+vhold_in hold_in vlo_i dc {-lo_offset/2}
+vhold_qp hold_qp vlo_q dc {lo_offset/2}
+vhold_qn hold_qn vlo_q dc {-lo_offset/2}
+rhold_ip hold_ip lo_ip 50
+rhold_in hold_in lo_in 50
+rhold_qp hold_qp lo_qp 50
+rhold_qn hold_qn lo_qn 50
+
+* CB emitters returned to ground, driven AC coupled from 50 ohm
+lreturn_p rfp 0 1m
+lreturn_n rfn 0 1m
+vdrive drive_p drive_n dc 0 ac 1
+rdrive_p drive_p couple_p 25 noisy=0
+rdrive_n drive_n couple_n 25 noisy=0
+rdrive_dc drive_n 0 1g noisy=0
+ccouple_p couple_p rfp 1u
+ccouple_n couple_n rfn 1u
+
+* IF loads
+cload_i if_i 0 1p
+rload_i if_i 0 5k
+cload_q if_q 0 1p
+rload_q if_q 0 5k
+
+.options method=gear reltol=1e-4
+.save v(if_i) v(if_q) v(drive_p) v(drive_n) @q.xcore.xi.xcbp1.qnpn13g2[ic]
+
+.control
+set filetype=binary
+op
+write ifbw_op.raw
+ac dec 20 1meg 10g
+write ifbw.raw
+.endc
+
+.end

@@ -1,0 +1,43 @@
+wasiq RF input match with the LO port quiet
+
+.include ../ip/wasiq.sp
+.include ../ip/iq_core.sp
+.include ../ip/mixer_core.sp
+.include ../ip/bias.sp
+.include ../ip/rf_balun.sp
+.include ../ip/lo_coupler.sp
+.include ../ip/lo_transformer.sp
+
+.param lo_skew_db=3
+
+* supply and reference
+vsupply vdd 0 {vdd}
+iref_source vdd iref 100u
+rref_source vdd iref 200k
+
+* RF port, s11 = 2 v(rf)/v(rf_open) - 1
+vrf rf_open 0 dc 0 ac 1
+rrf rf_open rf 50
+
+* LO port terminated, no drive
+vlo lo_open 0 dc 0
+rlo lo_open lo 50
+
+xdut rf lo if_i if_q iref vdd 0 wasiq loss_cpl_db={max(lo_skew_db, 0)} loss_thru_db={max(-lo_skew_db, 0)}
+
+* IF loads
+cload_i if_i 0 1p
+rload_i if_i 0 5k
+cload_q if_q 0 1p
+rload_q if_q 0 5k
+
+.options method=gear reltol=1e-4
+.save v(rf) v(rf_open)
+
+.control
+set filetype=binary
+ac lin 51 5.5g 6.0g
+write s11.raw
+.endc
+
+.end
