@@ -25,8 +25,12 @@ rhold_qp hold_qp lo_qp 50
 rhold_qn hold_qn lo_qn 50
 
 * CB emitters returned to ground, driven AC coupled from 50 ohm
-lreturn_p rfp 0 1m
-lreturn_n rfn 0 1m
+* The returns carry the balun's 2.4 ohm of DC resistance, so the CB units
+* run at the current they have in the converter.
+lreturn_p rfp return_p 1m
+lreturn_n rfn return_n 1m
+rreturn_p return_p 0 2.4
+rreturn_n return_n 0 2.4
 vdrive drive_p drive_n dc 0 ac 1
 rdrive_p drive_p couple_p 25 noisy=0
 rdrive_n drive_n couple_n 25 noisy=0

@@ -39,12 +39,22 @@ def average(time, values, start, stop):
     return float(np.sum(trapezoid_weights(window_time) * window_values) / (stop - start))
 
 
-def ripple_rms(time, values, start, stop):
-    """RMS of the waveform about its own mean over the window."""
+def residual_rms(time, values, start, stop, tones=()):
+    """RMS of what is left over the window once mean, slope and the given tones are fitted out."""
     window_time, window_values = window(time, values, start, stop)
+    if window_time.size < 4 + 4 * len(tones):
+        raise MeasureError(f"only {window_time.size} samples in the fit window")
+    center = 0.5 * (start + stop)
+    columns = [np.ones_like(window_time), (window_time - center) / (stop - start)]
+    for tone in tones:
+        phase = 2 * math.pi * tone * (window_time - start)
+        columns += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(columns)
     weights = trapezoid_weights(window_time)
-    mean = np.sum(weights * window_values) / (stop - start)
-    return float(np.sqrt(np.sum(weights * (window_values - mean) ** 2) / (stop - start)))
+    root_weights = np.sqrt(weights)
+    solution, *_ = np.linalg.lstsq(basis * root_weights[:, None], window_values * root_weights, rcond=None)
+    residual = window_values - basis @ solution
+    return float(np.sqrt(np.sum(weights * residual ** 2) / (stop - start)))
 
 
 def fit_tone(time, values, frequency, start, stop, spurs=()):

@@ -14,6 +14,9 @@ WINDOW = (30e-9, 55e-9)
 CB_PROBE = "i(@q.xdut.xcore.xi.xcbp1.qnpn13g2[ic])"
 # mixing products near the RF, up to the third LO harmonic
 SPURS = tuple(harmonic * LO_FREQUENCY + offset * IF_FREQUENCY for harmonic in (1, 2, 3) for offset in (-1, 0, 1))
+# LO harmonics with their RF sidebands, up to the sixth harmonic
+CM_TONES = tuple(sorted({abs(harmonic * LO_FREQUENCY + offset * IF_FREQUENCY)
+                         for harmonic in range(0, 7) for offset in (-1, 0, 1)} - {0.0}))
 LO_PAIRS = {"i": ("xdut.lo_ip", "xdut.lo_in"), "q": ("xdut.lo_qp", "xdut.lo_qn")}
 
 
@@ -85,9 +88,11 @@ def measure(folder):
         amplitude, _ = analysis.fit_tone(time, drive, LO_FREQUENCY, start, stop, SPURS)
         figures[f"lo_amp_{channel}_mv"] = amplitude * 1e3
 
-    # A stable quad shows only a few mV of common mode at its LO pins, mostly at twice the LO.
+    # Anything at the LO pins' common mode that is not the LO, the RF or their
+    # products is a parasitic oscillation of the quad.
     figures["lo_cm_mv"] = 1e3 * max(
-        analysis.ripple_rms(time, (vector(plot, f"v({positive})") + vector(plot, f"v({negative})")) / 2, start, stop)
+        analysis.residual_rms(time, (vector(plot, f"v({positive})") + vector(plot, f"v({negative})")) / 2,
+                              start, stop, CM_TONES)
         for positive, negative in LO_PAIRS.values()
     )
 

@@ -108,12 +108,17 @@ def test_band_includes_both_ends():
         analysis.band(frequency, 7e9, 8e9)
 
 
-def test_ripple_rms_of_sine_about_offset():
+def test_residual_rms_sees_an_oscillation_beside_lo_harmonics():
+    time = np.linspace(0, 25e-9, 50001)
+    harmonics = 1.43 + 0.01 * np.cos(2 * np.pi * 11.52e9 * time) + 0.005 * np.sin(2 * np.pi * 23.04e9 * time)
+    oscillation = 0.3 * np.sin(2 * np.pi * 26.5e9 * time)
+    tones = (11.52e9, 23.04e9)
+    assert analysis.residual_rms(time, harmonics, 0, 25e-9, tones) == pytest.approx(0, abs=1e-6)
+    assert analysis.residual_rms(time, harmonics + oscillation, 0, 25e-9, tones) == pytest.approx(
+        0.3 / np.sqrt(2), rel=0.02)
+
+
+def test_residual_rms_without_tones_is_ripple_about_the_mean():
     time = np.linspace(0, 25e-9, 20001)
-    values = 1.4 + 0.3 * np.sin(2 * np.pi * 26.5e9 * time)
-    assert analysis.ripple_rms(time, values, 0, 25e-9) == pytest.approx(0.3 / np.sqrt(2), rel=1e-3)
-
-
-def test_ripple_rms_ignores_constant():
-    time = np.linspace(0, 25e-9, 1001)
-    assert analysis.ripple_rms(time, np.full_like(time, 1.43), 0, 25e-9) == pytest.approx(0, abs=1e-12)
+    values = 1.4 + 0.2 * np.sin(2 * np.pi * 5.76e9 * time)
+    assert analysis.residual_rms(time, values, 0, 25e-9) == pytest.approx(0.2 / np.sqrt(2), rel=1e-3)
