@@ -1,8 +1,14 @@
 """Writers for synthetic ngspice run folders."""
 
+import functools
 import os
+import shutil
+import subprocess
+import tempfile
 
 import numpy as np
+
+RAW_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "raw", "rc.sp")
 
 
 def write_raw(path, plots, ascii=False):
@@ -42,3 +48,14 @@ def write_text(folder, name, text):
     with open(path, "w", encoding="utf-8") as handle:
         handle.write(text)
     return path
+
+
+@functools.lru_cache(maxsize=None)
+def raw_cases():
+    """Folder with the raw files that ngspice writes for tests/cases/raw/rc.sp, made once per session."""
+    folder = tempfile.mkdtemp(prefix="wasiq_raw_cases_")
+    shutil.copy(RAW_DECK, folder)
+    run = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=folder, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {RAW_DECK}: {run.stderr[-500:]}")
+    return folder

@@ -4,14 +4,13 @@ import numpy as np
 import pytest
 
 from measure import rawfile
-from helpers import write_raw
+from helpers import raw_cases, write_raw
 
-CASES = os.path.join(os.path.dirname(__file__), "cases", "raw")
 
 
 @pytest.mark.parametrize("kind", ["binary", "ascii"])
 def test_ngspice_ac_files(kind):
-    plot = rawfile.read_plot(os.path.join(CASES, f"rc_ac_{kind}.raw"))
+    plot = rawfile.read_plot(os.path.join(raw_cases(), f"rc_ac_{kind}.raw"))
     assert plot.name == "AC Analysis" and plot.complex
     assert plot.scale.tolist() == [1e6, 250.75e6, 500.5e6, 750.25e6, 1e9]
     # first-order RC, 1 kohm and 1 pF
@@ -22,7 +21,7 @@ def test_ngspice_ac_files(kind):
 
 @pytest.mark.parametrize("kind", ["binary", "ascii"])
 def test_ngspice_tran_files(kind):
-    plot = rawfile.read_plot(os.path.join(CASES, f"rc_tran_{kind}.raw"), "transient")
+    plot = rawfile.read_plot(os.path.join(raw_cases(), f"rc_tran_{kind}.raw"), "transient")
     assert not plot.complex
     assert plot.names == ["time", "v(out)", "i(vin)"]
     assert plot.scale[0] == 0 and abs(plot.scale[-1] - 6e-9) < 1e-15
@@ -30,17 +29,17 @@ def test_ngspice_tran_files(kind):
 
 
 def test_binary_and_ascii_agree():
-    binary = rawfile.read_plot(os.path.join(CASES, "rc_tran_binary.raw"))
-    ascii = rawfile.read_plot(os.path.join(CASES, "rc_tran_ascii.raw"))
+    binary = rawfile.read_plot(os.path.join(raw_cases(), "rc_tran_binary.raw"))
+    ascii = rawfile.read_plot(os.path.join(raw_cases(), "rc_tran_ascii.raw"))
     assert np.allclose(binary["v(out)"], ascii["v(out)"], rtol=1e-12)
 
 
 def test_several_plots_in_one_file():
-    plots = rawfile.read(os.path.join(CASES, "rc_both.raw"))
+    plots = rawfile.read(os.path.join(raw_cases(), "rc_both.raw"))
     assert [plot.name for plot in plots] == ["AC Analysis", "Transient Analysis"]
-    assert rawfile.read_plot(os.path.join(CASES, "rc_both.raw"), "transient").names[0] == "time"
+    assert rawfile.read_plot(os.path.join(raw_cases(), "rc_both.raw"), "transient").names[0] == "time"
     with pytest.raises(rawfile.RawFileError, match="no 'noise' plot"):
-        rawfile.read_plot(os.path.join(CASES, "rc_both.raw"), "noise")
+        rawfile.read_plot(os.path.join(raw_cases(), "rc_both.raw"), "noise")
 
 
 @pytest.mark.parametrize("ascii", [False, True])
@@ -67,7 +66,7 @@ def test_empty_file(tmp_path):
 
 
 def test_truncated_binary(tmp_path):
-    content = open(os.path.join(CASES, "rc_tran_binary.raw"), "rb").read()
+    content = open(os.path.join(raw_cases(), "rc_tran_binary.raw"), "rb").read()
     path = tmp_path / "short.raw"
     path.write_bytes(content[:-20])
     with pytest.raises(rawfile.RawFileError, match="truncated"):
@@ -82,7 +81,7 @@ def test_garbled_header(tmp_path):
 
 
 def test_garbled_ascii_number(tmp_path):
-    text = open(os.path.join(CASES, "rc_tran_ascii.raw")).read()
+    text = open(os.path.join(raw_cases(), "rc_tran_ascii.raw")).read()
     path = tmp_path / "garbled.raw"
     path.write_text(text.replace("e-13", "x-13", 1))
     with pytest.raises(rawfile.RawFileError, match="bad number"):
