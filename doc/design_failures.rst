@@ -27,3 +27,13 @@ mode at each quad's LO pins once the LO harmonics and their RF sidebands are
 fitted out, and the project row lo_common_mode_stability holds it to 20 mV at
 every corner and LO level. A stable quad reads below 1 mV. The ifloop bench could not see the
 fault, because it holds the quad through 50 ohm bench resistors.
+
+Conv time step chosen at one LO level
+-------------------------------------
+
+The first convergence run covered only -7 dBm LO, where every step up to 6 ps
+stayed within 0.05 dB of a 1 ps run, and the bench moved to 6 ps. A CI run
+then showed the phase error at +1 dBm growing from about 4 to 6 degrees at
+typical. At +1 dBm the Q gain moves by 0.076 dB already at 3 ps, because the
+faster LO edges need finer steps. The convergence run now covers -7, -4 and
++1 dBm, and the bench uses 2 ps, the largest step within 0.05 dB at all three.

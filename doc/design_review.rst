@@ -34,8 +34,8 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
      - serious
      - Each CB device is built from separately written degenerated unit
        instances.
-     - Row iq_gain_diff_mismatch (10 samples) in CI; a 30-sample run at
-       typical recorded under runs/.
+     - Row iq_gain_diff_mismatch (10 samples) in CI. runs/mismatch_30.md
+       gives an I/Q gain sigma of 0.13 dB over 30 samples at typical.
    * - R3
      - With open transformer secondaries the LO reaches the coupler's
        isolated-port termination, whose rppd spread turns into 1.3 to 4.3
@@ -51,28 +51,37 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
      - serious
      - The tuned, loaded transformer works as an impedance transformer to
        about 700 ohm differential at the quad.
-     - conv prints lo_amp_i_mv and lo_amp_q_mv at every corner; the weak
-       quad's amplitude at ss_hot, -7 dBm is in the README.
+     - conv prints lo_amp_i_mv and lo_amp_q_mv at every corner. The weak
+       quad sees 183 mV at ss_hot, -7 dBm (README). The transformer drives
+       about 560 ohm differential, not 700, to reach it.
    * - R5
      - A fault on the CB base decoupling cannot move S11, because the bases
        of a CB pair form a virtual ground.
      - serious
      - The first circuit fault writes the IF pole capacitor ten times too
        large, which fails if_bandwidth.
-     - Planted fault, not built yet (listed in signoff/pending).
+     - Planted fault if_pole_cap, caught by if_bandwidth (71 MHz at tt
+       with it applied). CI.
    * - R6
      - A CB reference with ten times its emitter count moves IIP3 only from
        about -3 to -12 dBm, short of the -20 dBm row.
      - serious
-     - That fault is aimed at the gain row, which falls by 13 to 15 dB.
-     - Planted fault, not built yet (listed in signoff/pending).
+     - That fault was to be aimed at the gain row. The degenerated CB units
+       limit the current fall to about a quarter, so the gain falls by only
+       6 to 8 dB and stays above 3 dB (3.5 dB at ff_hot). The fault is
+       aimed at vce_max instead, because the bias replica branch loses its
+       drop and xcopy reaches 1.83 V at ff_hot.
+     - Planted fault cb_reference, caught by vce_max. CI. Its move of the
+       model's IIP3 and gain waits for the model (signoff/pending).
    * - R7
      - The CPU budget left out the faults and the model's two-tone run, so
        CI would land near 30 to 35 minutes.
      - minor
      - Tones at 5.800 and 5.810 GHz (100 ns window), the largest conv step
        within 0.05 dB of a 1 ps run, and a budget with the faults.
-     - Convergence run under runs/; CI wall time in the README.
+     - runs/conv_timestep.md picks the step; a conv run takes 20 to 23 CPU
+       seconds, and the whole CI run took under 5 minutes of wall time on 8
+       cores (README).
    * - R8
      - The five corners never move res, cap and hbt in opposite directions,
        where the phase error's resistor and capacitor terms add.
@@ -86,7 +95,8 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
      - minor
      - A bench inductor returns the emitters to gnd and the 50 ohm drive is
        AC coupled.
-     - ifbw and conv both print cb_current_ua, compared in the README.
+     - ifbw and conv both print cb_current_ua. With the bench returns given
+       the balun's 2.4 ohm they agree within 0.3 percent at tt and ff_cold.
    * - R10
      - npn13G2 with Nx = 1 has 28.5 ohm of emitter resistance, so the CB
        input is about 64 ohm per side, not 50 ohm.
@@ -107,6 +117,8 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
      - The port table states that if_q leads if_i by 90 degrees for RF above
        LO, and phase_err_deg is the wrapped deviation from that signed
        angle.
-     - Unit test with an inverted Q (reads 180 degrees); the planted
-       layout fault on the Q LO pins is to be caught by iq_phase as well
-       as LVS, not built yet.
+     - Unit test with an inverted Q (reads 180 degrees). A schematic run at
+       tt, -4 dBm, with the Q core's LO pins swapped read an I/Q phase of
+       -90.6 degrees, a phase error of 179 degrees that fails iq_phase. The
+       planted layout fault on the Q LO pins is to be caught by iq_phase as
+       well as LVS, not built yet.
