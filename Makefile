@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := conv s11 ifbw ifloop noise
 
-.PHONY: all build test sim check pending clean
+.PHONY: all build test sim passives plots check pending clean
 
 all: build
 
@@ -22,8 +22,28 @@ sim: build
 	  $(SIGNOFF) sim signoff/wasiq.toml $$bench --corner tt || exit 1; \
 	done
 
+# AC checks of the passive models at typical
+passives:
+	@for bench in balun coupler lo_match; do \
+	  $(SIGNOFF) sim signoff/wasiq.toml $$bench --corner tt || exit 1; \
+	done
+
+# datasheet plots from the run folders of the last make check
+plots:
+	$(PYTHON) doc/plots/make_plots.py
+
 pending:
-	@echo "signoff/pending:"
+	@echo "signoff/# AC checks of the passive models at typical
+passives:
+	@for bench in balun coupler lo_match; do \
+	  $(SIGNOFF) sim signoff/wasiq.toml $$bench --corner tt || exit 1; \
+	done
+
+# datasheet plots from the run folders of the last make check
+plots:
+	$(PYTHON) doc/plots/make_plots.py
+
+pending:"
 	@sed 's/^/  /' signoff/pending
 
 check: build test
