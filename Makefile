@@ -33,17 +33,7 @@ plots:
 	$(PYTHON) doc/plots/make_plots.py
 
 pending:
-	@echo "signoff/# AC checks of the passive models at typical
-passives:
-	@for bench in balun coupler lo_match; do \
-	  $(SIGNOFF) sim signoff/wasiq.toml $$bench --corner tt || exit 1; \
-	done
-
-# datasheet plots from the run folders of the last make check
-plots:
-	$(PYTHON) doc/plots/make_plots.py
-
-pending:"
+	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 
 check: build test

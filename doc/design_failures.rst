@@ -37,3 +37,24 @@ then showed the phase error at +1 dBm growing from about 4 to 6 degrees at
 typical. At +1 dBm the Q gain moves by 0.076 dB already at 3 ps, because the
 faster LO edges need finer steps. The convergence run now covers -7, -4 and
 +1 dBm, and the bench uses 2 ps, the largest step within 0.05 dB at all three.
+
+LO transformer tuned on the secondary
+-------------------------------------
+
+The planned transformer, tuned by a cap_cmim across a 725 ohm loaded
+secondary, met the 0.15 reflection limit but put only about 142 mV on the
+weak quad at ss_hot, -7 dBm LO and 3 dB of skew, short of the 150 mV floor.
+The tuning was moved to the primary (258 fF shunt and 299 fF in series) and
+the secondary load lowered to 580 ohm of rppd, about 560 ohm with the quad.
+That gives 1.2 dB more swing, 184 mV at ss_hot in the converter, with a
+worst reflection of 0.140, which the row lo_port_reflection now holds.
+
+IF fit disturbed by RF feedthrough
+----------------------------------
+
+The first conv measurement fitted only the mean, a slope and the 40 MHz
+tone. The 5.8 GHz feedthrough at the IF output leaks partly into the slope
+term over a 25 ns window, and from there into the IF tone, which cost
+0.43 dB in a synthetic test. The fit now also carries the strong mixing
+products (the first three LO harmonics and their 40 MHz sidebands), and the
+test tests/test_analysis.py::test_fit_ignores_rf_feedthrough keeps it so.

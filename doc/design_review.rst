@@ -43,8 +43,9 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
      - serious
      - Each transformer is tuned with cap_cmim and loaded with rppd, so its
        primary presents 50 ohm with a reflection of at most 0.15.
-     - Row iq_phase at every corner in CI; the crossing runs with res and cap
-       moved apart are the work of the corner release.
+     - Row iq_phase at every corner in CI, and the project row
+       lo_port_reflection (0.140 at ss_hot). The crossing runs with res and
+       cap moved apart are not run yet (signoff/pending).
    * - R4
      - An unloaded 2:3 secondary with k = 0.75 steps up by 1.125, leaving the
        weak quad at 110 to 145 mV at ss_hot, -7 dBm LO.

@@ -31,6 +31,7 @@ All figures below are on the schematic: transistors with estimated wire loads, a
 | Total power at 2.5 V, 27 C, with iref | at most 16 mW | 8.95 mW | | tt only |
 | DSB noise figure, estimate from .noise (stretch) | at most 18 dB | 15.3 dB | 16.8 dB | ss_hot |
 | LO common mode apart from LO products (own row) | at most 20 mV | | 0.79 mV | ff_cold, +1 dBm |
+| LO transformer primary reflection (own row) | at most 0.15 | 0.028 | 0.140 | ss_hot |
 | Model gain against the transistors | at most 1 dB | not built | | |
 | IIP3 (model) | at least -20 dBm | not built | | |
 
