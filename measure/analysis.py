@@ -39,8 +39,11 @@ def average(time, values, start, stop):
     return float(np.sum(trapezoid_weights(window_time) * window_values) / (stop - start))
 
 
-def residual_rms(time, values, start, stop, tones=()):
-    """RMS of what is left over the window once mean, slope and the given tones are fitted out."""
+def _least_squares(time, values, start, stop, tones):
+    """Weighted fit of mean, slope and a cosine and sine per tone over the window.
+
+    Returns the window's samples, their weights, the basis and the coefficients.
+    """
     window_time, window_values = window(time, values, start, stop)
     if window_time.size < 4 + 4 * len(tones):
         raise MeasureError(f"only {window_time.size} samples in the fit window")
@@ -53,6 +56,12 @@ def residual_rms(time, values, start, stop, tones=()):
     weights = trapezoid_weights(window_time)
     root_weights = np.sqrt(weights)
     solution, *_ = np.linalg.lstsq(basis * root_weights[:, None], window_values * root_weights, rcond=None)
+    return window_values, weights, basis, solution
+
+
+def residual_rms(time, values, start, stop, tones=()):
+    """RMS of what is left over the window once mean, slope and the given tones are fitted out."""
+    window_values, weights, basis, solution = _least_squares(time, values, start, stop, tuple(tones))
     residual = window_values - basis @ solution
     return float(np.sqrt(np.sum(weights * residual ** 2) / (stop - start)))
 
@@ -66,18 +75,8 @@ def fit_tone(time, values, frequency, start, stop, spurs=()):
     alongside, because over a short window part of any tone leaks into the slope
     term and from there into the wanted tone.
     """
-    window_time, window_values = window(time, values, start, stop)
     frequencies = [frequency] + [spur for spur in spurs if abs(spur - frequency) > 1e-9 * frequency]
-    if window_time.size < 4 + 4 * len(frequencies):
-        raise MeasureError(f"only {window_time.size} samples in the fit window")
-    center = 0.5 * (start + stop)
-    columns = [np.ones_like(window_time), (window_time - center) / (stop - start)]
-    for tone in frequencies:
-        phase = 2 * math.pi * tone * (window_time - start)
-        columns += [np.cos(phase), np.sin(phase)]
-    basis = np.column_stack(columns)
-    root_weights = np.sqrt(trapezoid_weights(window_time))
-    solution, *_ = np.linalg.lstsq(basis * root_weights[:, None], window_values * root_weights, rcond=None)
+    _, _, _, solution = _least_squares(time, values, start, stop, frequencies)
     cosine, sine = solution[2], solution[3]
     phase = math.degrees(math.atan2(-sine, cosine)) - 360.0 * frequency * start
     return float(math.hypot(cosine, sine)), float(wrap_degrees(phase))
