@@ -81,7 +81,7 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
      - Tones at 5.800 and 5.810 GHz (100 ns window), the largest conv step
        within 0.05 dB of a 1 ps run, and a budget with the faults.
      - runs/conv_timestep.md picks the step; a conv run takes 20 to 23 CPU
-       seconds, and the whole CI run took under 5 minutes of wall time on 8
+       seconds, and the whole CI run took under 8 minutes of wall time on 8
        cores (README).
    * - R8
      - The five corners never move res, cap and hbt in opposite directions,

@@ -38,14 +38,14 @@ All figures below are on the schematic: transistors with estimated wire loads, a
 Other figures of the same run:
 
 - The weak quad sees 184 mV of differential LO at ss_hot with -7 dBm LO and 3 dB extra loss on its port (at least 150 mV is needed, 185 mV was the aim). The strong quad at +1 dBm sees up to 0.67 V.
-- One CB unit carries 97 uA at tt in the conv bench and 97 uA in the ifbw bench, which returns the emitters through a bench inductor.
+- One CB unit carries 97 uA at tt in the conv bench and 97 uA in the ifbw bench, which returns the emitters through a bench inductor with the balun's 2.4 ohm.
 - The 30-sample mismatch run at tt (-7 dBm, +3 dB skew) gives an I/Q gain sigma of 0.13 dB with a worst sample of 0.64 dB. It is recorded in runs/mismatch_30.md.
 - A conv run takes 20 to 23 CPU seconds at the 2 ps step chosen in runs/conv_timestep.md.
-- The last CI run took 477 s of wall time on 8 cores, of which the two planted faults took 230 s.
+- The last CI run took 449 s of wall time on 8 cores, of which the two planted faults took about 225 s.
 
 The I/Q phase error at +1 dBm LO with 3 dB of skew reaches 14 degrees at ss_hot and 4.4 degrees at tt. Each channel's IF phase moves with its own LO amplitude, so unequal drive shows up as phase error at the top of the LO range. The specification holds phase only at -4 dBm, where it is met, but a receiver that calibrates I/Q phase at one LO level should know about it.
 
-The two plots below are made by `make plots` (doc/plots/make_plots.py) from the run folders of that CI run. The first shows the flat-gain window: the I channel, with 3 dB less LO, catches up with Q as the LO rises, and the gap stays under 0.75 dB at every corner. The second is the IF response of the ifbw bench at each corner.
+The two plots below are made by `make plots` (doc/plots/make_plots.py) from the run folders of a CI run of this design. The first shows the flat-gain window: the I channel, with 3 dB less LO, catches up with Q as the LO rises, and the gap stays under 0.75 dB at every corner. The second is the IF response of the ifbw bench at each corner.
 
 ![Conversion gain against LO power](doc/plots/conv_gain.png)
 
