@@ -41,7 +41,7 @@ Other figures of the same run:
 - One CB unit carries 97 uA at tt in the conv bench and 97 uA in the ifbw bench, which returns the emitters through a bench inductor with the balun's 2.4 ohm.
 - The 30-sample mismatch run at tt (-7 dBm, +3 dB skew) gives an I/Q gain sigma of 0.13 dB with a worst sample of 0.64 dB. It is recorded in runs/mismatch_30.md.
 - A conv run takes 20 to 23 CPU seconds at the 2 ps step chosen in runs/conv_timestep.md.
-- The last CI run took 448 s of wall time on 8 cores, of which the two planted faults took about 225 s.
+- The CI runs of this session took 437 to 477 s of wall time on 8 cores, of which the two planted faults took about 225 s.
 
 The I/Q phase error at +1 dBm LO with 3 dB of skew reaches 14 degrees at ss_hot and 4.4 degrees at tt. Each channel's IF phase moves with its own LO amplitude, so unequal drive shows up as phase error at the top of the LO range. The specification holds phase only at -4 dBm, where it is met, but a receiver that calibrates I/Q phase at one LO level should know about it.
 
