@@ -5,12 +5,18 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := conv s11 ifbw ifloop noise
 
-.PHONY: all build test sim passives plots check pending clean
+.PHONY: all build test sim passives plots layout crossings records check pending clean
 
 all: build
 
-# generated save list for the HBT terminals, checked against its generator
-build:
+# drawn iq_core
+layout:
+	rm -f build/gds/iq_core.gds
+	mkdir -p build/gds
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/iq_core.py
+
+# the drawn core, and the generated save list for the HBT terminals checked against its generator
+build: layout
 	$(PYTHON) -m measure.hbt_nodes --check
 
 test:
@@ -31,6 +37,15 @@ passives:
 # datasheet plots from the run folders of the last make check
 plots:
 	$(PYTHON) doc/plots/make_plots.py
+
+# crossing runs of the ranges, judged by signoff on a generated configuration (about 10 minutes)
+crossings: build
+	$(PYTHON) runs/crossings.py > runs/crossings.md.new && mv runs/crossings.md.new runs/crossings.md
+
+# records too long for CI, written to runs/ (each takes several minutes)
+records: build
+	$(PYTHON) runs/mismatch.py tt -7 3 > runs/mismatch_30_tt.md.new && mv runs/mismatch_30_tt.md.new runs/mismatch_30_tt.md
+	$(PYTHON) runs/mismatch.py ss_hot -7 3 > runs/mismatch_30_ss_hot.md.new && mv runs/mismatch_30_ss_hot.md.new runs/mismatch_30_ss_hot.md
 
 pending:
 	@echo "signoff/pending:"

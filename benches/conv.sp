@@ -44,8 +44,8 @@ rload_q if_q 0 5k
 
 .save v(rf_open) v(lo_open) v(vdd) i(vsupply) v(if_i) v(if_q)
 .save v(xdut.lo_ip) v(xdut.lo_in) v(xdut.lo_qp) v(xdut.lo_qn)
-* CB unit current, the same device as in ifbw
-.save @q.xdut.xcore.xi.xcbp1.qnpn13g2[ic]
+* CB current of the rfp side, which returns through the balun's shorted end
+.save i(l.xdut.xbal.lb2)
 
 .control
 set filetype=binary

@@ -45,7 +45,7 @@ cload_q if_q 0 1p
 rload_q if_q 0 5k
 
 .options method=gear reltol=1e-4
-.save v(if_i) v(if_q) v(drive_p) v(drive_n) @q.xcore.xi.xcbp1.qnpn13g2[ic]
+.save v(if_i) v(if_q) v(drive_p) v(drive_n) i(lreturn_p)
 
 .control
 set filetype=binary

@@ -52,7 +52,7 @@ rload_q if_q 0 5k
 .control
 set filetype=binary
 op
-write noise_op.raw @q.xcore.xi.xcbp1.qnpn13g2[ic]
+write noise_op.raw i(lreturn_p)
 noise v(if_i) vdrive lin 5 30meg 50meg 1
 setplot noise1
 write noise_i.raw

@@ -65,15 +65,4 @@ xfold vdd vdd fc gnd npn13G2 Nx=1 $ drops one Vbe for the follower
 xfol fc o if gnd npn13G2 Nx=1 $ 0.5 mA into 1 pF and 5 kohm
 xrpd if gnd gnd rppd w=1u l=10u b=0 $ 2.6 kohm, 0.3 mA at typical
 
-* wiring estimates, not extracted
-xwire_lop lop gnd cparasitic c=20f
-xwire_lon lon gnd cparasitic c=20f
-xwire_rfp rfp gnd cparasitic c=30f
-xwire_rfn rfn gnd cparasitic c=30f
-xwire_ep ep gnd cparasitic c=15f
-xwire_en en gnd cparasitic c=15f
-xwire_d d gnd cparasitic c=15f
-xwire_o o gnd cparasitic c=15f
-xwire_if if gnd cparasitic c=20f
-
 .ends mixer_core

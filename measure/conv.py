@@ -11,7 +11,9 @@ RF_FREQUENCY = 5.8e9
 LO_FREQUENCY = 5.76e9
 IF_FREQUENCY = 40e6
 WINDOW = (30e-9, 55e-9)
-CB_PROBE = "i(@q.xdut.xcore.xi.xcbp1.qnpn13g2[ic])"
+# the balun's shorted end on rfp returns the emitter current of twelve CB units
+CB_PROBE = "i(l.xdut.xbal.lb2)"
+CB_UNITS_PER_SIDE = 12
 # mixing products near the RF, up to the third LO harmonic
 SPURS = tuple(harmonic * LO_FREQUENCY + offset * IF_FREQUENCY for harmonic in (1, 2, 3) for offset in (-1, 0, 1))
 # LO harmonics with their RF sidebands, up to the sixth harmonic
@@ -83,6 +85,14 @@ def measure(folder):
     current = -analysis.average(time, vector(plot, "i(vsupply)"), start, stop)
     figures["power_mw"] = supply * current * 1e3
 
+    # IF output level and its ripple at twice the LO, which the next stage must accept
+    outputs = {"i": vector(plot, "v(if_i)"), "q": vector(plot, "v(if_q)")}
+    for channel, output in outputs.items():
+        figures[f"if_dc_{channel}_v"] = analysis.average(time, output, start, stop)
+    figures["if_ripple_mv"] = 1e3 * max(
+        analysis.fit_tone(time, output, 2 * LO_FREQUENCY, start, stop, SPURS)[0] for output in outputs.values()
+    )
+
     for channel, (positive, negative) in LO_PAIRS.items():
         drive = vector(plot, f"v({positive})") - vector(plot, f"v({negative})")
         amplitude, _ = analysis.fit_tone(time, drive, LO_FREQUENCY, start, stop, SPURS)
@@ -100,7 +110,7 @@ def measure(folder):
     lo_open, _ = analysis.fit_tone(time, vector(plot, "v(lo_open)"), LO_FREQUENCY, start, stop, SPURS)
     figures["plo_dbm"] = 10 * np.log10(lo_open ** 2 / (8 * 50) * 1e3)
 
-    figures["cb_current_ua"] = analysis.average(time, vector(plot, CB_PROBE), start, stop) * 1e6
+    figures["cb_current_ua"] = analysis.average(time, vector(plot, CB_PROBE), start, stop) / CB_UNITS_PER_SIDE * 1e6
     return figures
 
 

@@ -162,10 +162,11 @@ def parse(paths, skip=()):
     return subcircuits, top, global_nodes
 
 
-def flatten(paths, skip=()):
+def flatten(paths, skip=(), flat_cells=()):
     """Return every HBT instance of the netlist with ngspice's flattened node names.
 
-    Include files whose base name is in skip are left out.
+    Include files whose base name is in skip are left out. Below an instance of a cell in
+    flat_cells the names are those of its extracted netlist, where x1/n becomes x1_n.
     """
     subcircuits, top, global_nodes = parse(paths, skip)
     devices = []
@@ -177,7 +178,7 @@ def flatten(paths, skip=()):
             return "0" if node in GROUND_NAMES else node
         return prefix + node
 
-    def expand(instances, prefix, mapping, trail):
+    def expand(instances, prefix, mapping, trail, flat=False):
         for name, nodes, cell in instances:
             path = prefix + name
             actual = [node_name(node, prefix, mapping) for node in nodes]
@@ -194,7 +195,8 @@ def flatten(paths, skip=()):
                     f"{path}: {len(actual)} nodes for '{cell}', which has {len(definition.ports)} ports"
                 )
             inner = dict(zip(definition.ports, actual))
-            expand(definition.instances, path + ".", inner, trail + (cell,))
+            separator = "_" if flat else "."
+            expand(definition.instances, path + separator, inner, trail + (cell,), flat or cell in flat_cells)
 
     expand(top, "", {}, ())
     return devices

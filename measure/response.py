@@ -5,7 +5,10 @@ import numpy as np
 from measure import rawfile
 from measure.common import MeasureError, run_file, vector
 
-CB_PROBE = "i(@q.xcore.xi.xcbp1.qnpn13g2[ic])"
+# The bench's return inductor on rfp carries the emitter current of twelve CB units,
+# six in each core. Device probes are avoided because extraction renames the devices.
+CB_PROBE = "i(lreturn_p)"
+CB_UNITS_PER_SIDE = 12
 CHANNELS = ("if_i", "if_q")
 
 
@@ -22,7 +25,6 @@ def responses(folder, name):
 
 
 def cb_current_ua(folder, name):
-    """Collector current of the first positive CB unit of the I core at the operating point."""
+    """Emitter current of one CB unit at the operating point, as the mean over the rfp side."""
     plot = rawfile.read_plot(run_file(folder, name), "operating")
-    probe = CB_PROBE if CB_PROBE in plot else CB_PROBE[2:-1]
-    return float(np.real(vector(plot, probe)[0])) * 1e6
+    return float(np.real(vector(plot, CB_PROBE)[0])) / CB_UNITS_PER_SIDE * 1e6

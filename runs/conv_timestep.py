@@ -1,24 +1,26 @@
-"""Time-step convergence of the conv bench: reruns one generated conv deck at several maximum steps.
+"""Time-step convergence of the conv bench: reruns generated conv decks at several maximum steps.
 
-Run `signoff sim signoff/wasiq.toml conv --corner tt --samples 0` first; this script copies the
-tt runs with lo_skew_db = +3 at each LO level and reruns them with each step.
+Run `signoff sim signoff/wasiq.toml conv --corner tt,ss_hot --samples 0` first; this script copies the
+runs with lo_skew_db = +3 at each LO level and corner and reruns them with each step, six at a time.
 """
 
+import os
 import pathlib
 import re
-import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build/signoff/wasiq.sim.conv/spec/conv"
-STEPS = ["1p", "2p", "3p", "4p", "6p"]
+CORNERS = ["tt", "ss_hot"]
+STEPS = ["1p", "1.5p", "2p", "3p"]
 LEVELS = ["-7", "-4", "1"]
 
 
-def rerun(source, level, step, spiceinit):
-    folder = ROOT / "build/timestep" / f"plo_{level}_{step}"
+def rerun(source, name, step, spiceinit):
+    folder = ROOT / "build/timestep" / f"{name}_{step}"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     shutil.copy(source / "cells.spice", folder)
@@ -27,11 +29,13 @@ def rerun(source, level, step, spiceinit):
     if count != 1:
         raise RuntimeError("no single .tran line in the generated deck")
     (folder / "run.sp").write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    if run.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder}: {run.stderr[-1000:]}")
+    # user time of this ngspice alone, from its own rusage
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    if status != 0:
+        raise RuntimeError(f"ngspice failed in {folder}, see run.log there")
+    cpu = usage.ru_utime
     figures = subprocess.run([sys.executable, "-m", "measure.conv", str(folder)], cwd=ROOT,
                              capture_output=True, text=True, check=True).stdout
     values = {name: float(value) for name, value in (line.split(" = ") for line in figures.strip().splitlines())}
@@ -40,23 +44,30 @@ def rerun(source, level, step, spiceinit):
 
 def main():
     spiceinit = ROOT / "build/signoff/wasiq.sim.conv/spice/.spiceinit"
-    print("| LO dBm | max step | gain_i_db | gain_q_db | phase_err_deg | I change | Q change | phase change | ngspice CPU s |")
-    print("|---|---|---|---|---|---|---|---|---|")
-    for level in LEVELS:
-        found = sorted(RUNS.glob(f"tt_lo_skew_db_3*_plo_{level}"))
-        found = [folder for folder in found if (folder / "run.sp").is_file()]
-        if not found:
-            print(f"no tt run at plo = {level}, lo_skew_db = 3 under {RUNS}: run the conv bench at tt first",
-                  file=sys.stderr)
-            return 1
-        reference = None
-        for step in STEPS:
-            values, cpu = rerun(found[0], level, step, spiceinit)
-            reference = reference or values
-            print(f"| {level} | {step} | {values['gain_i_db']:.3f} | {values['gain_q_db']:.3f} | "
-                  f"{values['phase_err_deg']:.2f} | {values['gain_i_db'] - reference['gain_i_db']:+.3f} | "
-                  f"{values['gain_q_db'] - reference['gain_q_db']:+.3f} | "
-                  f"{values['phase_err_deg'] - reference['phase_err_deg']:+.2f} | {cpu:.0f} |", flush=True)
+    cases = []
+    for corner in CORNERS:
+        for level in LEVELS:
+            found = [folder for folder in sorted(RUNS.glob(f"{corner}_lo_skew_db_3*_plo_{level}*"))
+                     if (folder / "run.sp").is_file() and "sample" not in folder.name]
+            if not found:
+                print(f"no {corner} run at plo = {level}, lo_skew_db = 3 under {RUNS}: run the conv bench first",
+                      file=sys.stderr)
+                return 1
+            cases += [(corner, level, step, found[0]) for step in STEPS]
+    with ThreadPoolExecutor(6) as pool:
+        results = list(pool.map(lambda case: rerun(case[3], f"{case[0]}_plo_{case[1]}", case[2], spiceinit), cases))
+
+    print("| corner | LO dBm | max step | gain_i_db | gain_q_db | gain_diff_db | phase_err_deg | I change | Q change "
+          "| difference change | phase change | ngspice CPU s |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    reference = {}
+    for (corner, level, step, _), (values, cpu) in zip(cases, results):
+        base = reference.setdefault((corner, level), values)
+        print(f"| {corner} | {level} | {step} | {values['gain_i_db']:.3f} | {values['gain_q_db']:.3f} | "
+              f"{values['gain_diff_db']:.3f} | {values['phase_err_deg']:.2f} | "
+              f"{values['gain_i_db'] - base['gain_i_db']:+.3f} | {values['gain_q_db'] - base['gain_q_db']:+.3f} | "
+              f"{values['gain_diff_db'] - base['gain_diff_db']:+.3f} | "
+              f"{values['phase_err_deg'] - base['phase_err_deg']:+.2f} | {cpu:.0f} |")
     return 0
 
 

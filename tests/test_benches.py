@@ -6,10 +6,12 @@ import pytest
 from measure import common, ifbw, ifloop, noise, s11
 from helpers import write_raw
 
-PROBE = "i(@q.xcore.xi.xcbp1.qnpn13g2[ic])"
+PROBE = "i(lreturn_p)"
 
 
 def write_op(path, current=480e-6, name=PROBE):
+    """Operating point with twelve CB units of the given current on the rfp return."""
+    current = 12 * current
     write_raw(path, [("Operating Point", [(name, "current", [current])])])
 
 
@@ -116,7 +118,7 @@ def noise_folder(folder, densities, resistor=1e-9):
             ("onoise_n.xcore.xi.xrla.nr1", "voltage-density", np.full(5, resistor)),
             ("onoise_q.xcore.xi.xcbp1.qnpn13g2", "voltage-density", np.full(5, 2e-9)),
         ])])
-    write_op(str(folder / "noise_op.raw"), name=PROBE[2:-1])
+    write_op(str(folder / "noise_op.raw"))
     return str(folder)
 
 

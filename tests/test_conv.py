@@ -20,7 +20,8 @@ xfollow vdd if_i if_q 0 npn13G2
 HBT_NODES = ["xdut.c1", "rf", "if_i", "vdd", "if_q"]
 
 
-def conv_folder(folder, gain_i=4.0, gain_q=4.0, phase_i=30.0, phase_q=120.0, vce=None, drop=(), netlist=RUN_NETLIST):
+def conv_folder(folder, gain_i=4.0, gain_q=4.0, phase_i=30.0, phase_q=120.0, vce=None, drop=(), netlist=RUN_NETLIST,
+                ripple_i=2e-3, ripple_q=3e-3):
     time = uneven_time()
     omega_if = 2 * np.pi * 40e6
     if_amplitude_i = 10 ** (gain_i / 20) * RF_AMPLITUDE / 2
@@ -28,13 +29,15 @@ def conv_folder(folder, gain_i=4.0, gain_q=4.0, phase_i=30.0, phase_q=120.0, vce
     ramp = 1.1 + 2e6 * time
     feedthrough = 1e-3 * np.sin(2 * np.pi * 5.8e9 * time)
     signals = {
-        "v(if_i)": ramp + if_amplitude_i * np.cos(omega_if * time + np.radians(phase_i)) + feedthrough,
-        "v(if_q)": ramp + if_amplitude_q * np.cos(omega_if * time + np.radians(phase_q)) - feedthrough,
+        "v(if_i)": ramp + 0.2 + if_amplitude_i * np.cos(omega_if * time + np.radians(phase_i)) + feedthrough
+        + ripple_i * np.cos(2 * np.pi * 11.52e9 * time),
+        "v(if_q)": ramp + if_amplitude_q * np.cos(omega_if * time + np.radians(phase_q)) - feedthrough
+        + ripple_q * np.sin(2 * np.pi * 11.52e9 * time + 1.0),
         "v(rf_open)": RF_AMPLITUDE * np.sin(2 * np.pi * 5.8e9 * time),
         "v(lo_open)": math.sqrt(8 * 50 * 1e-3 * 10 ** (-0.4)) * np.sin(2 * np.pi * 5.76e9 * time),
         "v(vdd)": np.full_like(time, 2.5),
         "i(vsupply)": np.full_like(time, -4e-3),
-        "i(@q.xdut.xcore.xi.xcbp1.qnpn13g2[ic])": 500e-6 + 50e-6 * np.sin(2 * np.pi * 5.8e9 * time),
+        "i(l.xdut.xbal.lb2)": 12 * (500e-6 + 50e-6 * np.sin(2 * np.pi * 5.8e9 * time)),
         "v(xdut.lo_ip)": 1.8 + 0.1 * np.sin(2 * np.pi * 5.76e9 * time),
         "v(xdut.lo_in)": 1.8 - 0.1 * np.sin(2 * np.pi * 5.76e9 * time),
         "v(xdut.lo_qp)": 1.8 + 0.15 * np.cos(2 * np.pi * 5.76e9 * time),
@@ -68,6 +71,20 @@ def test_other_figures(tmp_path):
     assert figures["plo_dbm"] == pytest.approx(-4.0, abs=1e-3)
     # xfollow from vdd to if_q at the start of the run is the largest drop
     assert figures["vce_max_v"] == pytest.approx(1.4, abs=0.01)
+
+
+def test_if_level_and_ripple(tmp_path):
+    figures = conv.measure(conv_folder(tmp_path))
+    # the ramp 1.1 V + 2e6 V/s averages to 1.185 V over 30 to 55 ns; I sits 0.2 V higher
+    assert figures["if_dc_i_v"] == pytest.approx(1.385, abs=1e-4)
+    assert figures["if_dc_q_v"] == pytest.approx(1.185, abs=1e-4)
+    assert figures["if_ripple_mv"] == pytest.approx(3.0, rel=5e-3)
+
+
+@pytest.mark.parametrize("ripple_i, ripple_q", [(4e-3, 1e-3), (1e-3, 4e-3)])
+def test_ripple_worst_in_both_orders(tmp_path, ripple_i, ripple_q):
+    figures = conv.measure(conv_folder(tmp_path, ripple_i=ripple_i, ripple_q=ripple_q))
+    assert figures["if_ripple_mv"] == pytest.approx(4.0, rel=5e-3)
 
 
 @pytest.mark.parametrize("gain_i, gain_q", [(6.0, 4.0), (4.0, 6.0)])

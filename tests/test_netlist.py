@@ -22,6 +22,13 @@ def test_flatten_finds_every_hbt_with_ngspice_names():
     assert (devices["xbare"].collector, devices["xbare"].emitter) == ("out", "0")
 
 
+def test_flat_cell_names_follow_extraction():
+    devices = by_path(netlist.flatten([TOP], flat_cells=("pair",)))
+    assert sorted(devices) == ["xbare", "xdut.xq1", "xdut.xq2", "xdut.xtail_xq3"]
+    assert devices["xdut.xtail_xq3"].nodes[:3] == ["xdut.tail", "vglobal", "xdut.xtail_local"]
+    assert devices["xdut.xq1"].collector == "xdut.c1"
+
+
 def test_cells_file_read_when_not_included(tmp_path):
     top = open(TOP).read().replace(".include cells.sp\n", "")
     (tmp_path / "run.sp").write_text(top)
