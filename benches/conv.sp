@@ -40,7 +40,7 @@ cload_q if_q 0 1p
 rload_q if_q 0 5k
 
 .options method=gear reltol=1e-4
-.tran 2p 55n 0 2p
+.tran 3p 55n 0 3p
 
 .save v(rf_open) v(lo_open) v(vdd) i(vsupply) v(if_i) v(if_q)
 .save v(xdut.lo_ip) v(xdut.lo_in) v(xdut.lo_qp) v(xdut.lo_qn)

@@ -45,7 +45,7 @@ cload_q if_q 0 1p
 rload_q if_q 0 5k
 
 .options method=gear reltol=1e-4
-.tran 2p 55n 0 2p
+.tran 3p 55n 0 3p
 
 .save v(rf_open) v(loi_open) v(loq_open) v(if_i) v(if_q)
 .save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)

@@ -28,6 +28,50 @@ fitted out, and the project row lo_common_mode_stability holds it to 20 mV at
 every corner and LO level. A stable quad reads below 1 mV. The ifloop bench could not see the
 fault, because it holds the quad through 50 ohm bench resistors.
 
+IF phase that follows the LO amplitude
+--------------------------------------
+
+The schematic converter met the phase row at every corner, but each channel's
+IF phase moved with its own LO amplitude: by 22.6 degrees from 180 to 670 mV
+at ss_hot, 3.1 degrees between the two quads' amplitudes at -4 dBm with 3 dB
+of skew. Under mismatch at the 105 C crossings the phase error reached
+3.15 degrees. Quasi-saturation of the quads at low supply was the first
+suspect, but moving the center tap 150 mV lower made the phase move more, and
+a 2.7 V supply helped by only a tenth (runs/lo_law.md).
+
+Two causes were found by one-variable runs on the quad pair. The 400 ohm base
+stoppers were a third of it. The rest is the capacitance on the quads'
+emitter nodes, which swing at twice the LO by about half its amplitude and so
+take a current at twice the LO out of the quad's tail; 15 fF of wiring there
+gave four times the movement of none. The stoppers were removed and the quads'
+common mode is now damped by 100 ohm in each center-tap feed. The CB units run
+at 1.4 iref, with their degeneration raised to 357 ohm to keep the match, and
+the layout keeps each emitter node near 12.5 fF. The movement from 180 to
+670 mV at ss_hot fell to about 10 degrees.
+
+Two-unit quads at the old current
+---------------------------------
+
+Building each quad device from two Nx=1 units halves its emitter resistance,
+which cut the I/Q gain difference at -7 dBm by about 0.25 dB at 105 C. At the
+CB units' old current of one iref it also added junction capacitance to the
+emitter node, and the phase error at ss with res wcs and cap bcs, 105 C,
+-4 dBm and 3 dB of loss on the I port rose to 3.60 degrees, past the 3 degree
+limit. Raising the CB current to 1.4 iref brought that case to 1.63 degrees
+on the schematic with estimated wire loads.
+
+CB current probes lost on the extracted core
+--------------------------------------------
+
+The ifbw, ifloop, noise and conv benches read the CB current from a device
+probe on one CB unit. In the extracted core the unit is renamed in the flat
+netlist, so every bench on the drawn core failed to write its results. The
+benches now read the current of the inductor that returns the rfp side to
+gnd (the bench's return in the held-switched benches, the balun's shorted end
+in conv) and divide it by the twelve CB units on that side. The save list of
+HBT terminals names each node of the drawn core both ways, as in the
+schematic and as in the extracted netlist.
+
 Conv time step chosen at one LO level
 -------------------------------------
 

@@ -51,7 +51,7 @@ xsw4a o lon en gnd npn13G2 Nx=1
 xsw4b o lon en gnd npn13G2 Nx=1
 
 * mirror load and feedback resistor
-xpd d d vdd vdd sg13_hv_pmos w=200u l=0.5u ng=16 as=42e-12 ad=38e-12 ps=232e-6 pd=206e-6 $ Vsg 0.80 to 1.02 V at 0.5 mA
+xpd d d vdd vdd sg13_hv_pmos w=200u l=0.5u ng=16 as=42e-12 ad=38e-12 ps=232e-6 pd=206e-6 $ Vsg near 0.98 V at 0.85 mA, typical
 xpo o d vdd vdd sg13_hv_pmos w=200u l=0.5u ng=16 as=42e-12 ad=38e-12 ps=232e-6 pd=206e-6 $ copy of xpd
 xrf o d gnd rppd w=2u l=8.25u b=0 $ 1.1 kohm sets about 12 dB
 xcf o d cap_cmim w=11.5u l=11.5u $ 200 fF, IF pole near 500 MHz
@@ -59,10 +59,10 @@ xcf o d cap_cmim w=11.5u l=11.5u $ 200 fF, IF pole near 500 MHz
 * output follower
 * The diode in the collector keeps the follower's Vce at one Vsg, well
 * below the 1.5 V limit at 2.7 V supply. The pull-down is a resistor
-* because a current sink would saturate at the 0.4 V output of the cold
+* because a current sink would saturate at the 0.35 V output of the cold
 * slow corner.
 xfold vdd vdd fc gnd npn13G2 Nx=1 $ drops one Vbe for the follower
-xfol fc o if gnd npn13G2 Nx=1 $ 0.5 mA into 1 pF and 5 kohm
+xfol fc o if gnd npn13G2 Nx=1 $ 0.4 mA into 1 pF and 5 kohm
 xrpd if gnd gnd rppd w=1u l=10u b=0 $ 2.6 kohm, 0.3 mA at typical
 
 .ends mixer_core

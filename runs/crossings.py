@@ -66,15 +66,17 @@ def main():
         sys.stderr.write(run.stdout[-4000:] + run.stderr[-4000:])
         raise SystemExit("signoff left no spec table")
     corners = ",".join(name for name, *_ in CORNERS)
+    # one corner a call: signoff refuses a supply-free deck over corners of different supplies
     passives = []
     for bench in PASSIVE_BENCHES:
-        sim = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corners],
-                             cwd=ROOT, capture_output=True, text=True)
-        lines = [line for line in sim.stdout.splitlines() if line.startswith(bench + " ")]
-        if sim.returncode != 0 or len(lines) != len(CORNERS):
-            sys.stderr.write(sim.stdout[-2000:] + sim.stderr[-2000:])
-            raise SystemExit(f"{bench} gave {len(lines)} of {len(CORNERS)} runs")
-        passives += lines
+        for corner in corners.split(","):
+            sim = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner],
+                                 cwd=ROOT, capture_output=True, text=True)
+            lines = [line for line in sim.stdout.splitlines() if line.startswith(bench + " ")]
+            if sim.returncode != 0 or len(lines) != 1:
+                sys.stderr.write(sim.stdout[-2000:] + sim.stderr[-2000:])
+                raise SystemExit(f"{bench} gave no run at {corner}")
+            passives += lines
 
     print("# Crossing runs\n")
     print("Made by `make crossings` (python3 runs/crossings.py). The corners are the crossings of the "
@@ -89,6 +91,11 @@ def main():
     verdict = [line for line in run.stdout.splitlines() if line.startswith("SIGNOFF")]
     print(f"signoff's verdict on the crossings: {verdict[-1] if verdict else 'none printed'}\n")
     print(table.read_text().strip() + "\n")
+    missed = [line.split(" | ")[0].lstrip("| ") for line in table.read_text().splitlines()
+              if "| missed" in line and "(stretch)" not in line]
+    print("signoff writes 'on the schematic' because bias is still a schematic; iq_core is simulated from its "
+          "extracted netlist. " + (f"Missed binding rows: {'; '.join(missed)}.\n" if missed
+                                   else "No binding row is missed at these corners.\n"))
     print("## Passive models\n")
     print("The passives' own AC checks at the same corners, as the benches print them:\n")
     print("```")

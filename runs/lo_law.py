@@ -3,7 +3,8 @@
 Usage: python3 runs/lo_law.py [--before COMMIT]
 
 With --before, the bench runs on the circuit of an earlier commit, checked out under
-build/lo_law_before with this bench and its measurement copied in.
+build/lo_law_before with this bench and its measurement copied in, at the time step of
+that commit's conv bench.
 """
 
 import argparse
@@ -34,6 +35,11 @@ def checkout(commit):
                    capture_output=True)
     for path in ("benches/lo_law.sp", "measure/lo_law.py"):
         shutil.copy(ROOT / path, tree / path)
+
+    # the bench takes the time step that the commit's own conv bench used
+    step = re.search(r"(?m)^\.tran .*$", (tree / "benches/conv.sp").read_text())
+    bench = tree / "benches/lo_law.sp"
+    bench.write_text(re.sub(r"(?m)^\.tran .*$", step.group(0), bench.read_text()))
     config = tree / "signoff/wasiq.toml"
     if 'name = "lo_law"' not in config.read_text():
         config.write_text(config.read_text() + BENCH_ENTRY)

@@ -48,6 +48,9 @@ def main():
     base = figures(nominal[0])
     drawn = [figures(folder) for folder in samples]
 
+    print(f"# Mismatch, {SAMPLES} samples at {corner}\n")
+    print(f"The converter with iq_core drawn and extracted, at {level} dBm LO with lo_skew_db = {skew}. The kit's "
+          "mismatch libraries draw every npn13G2, rppd, cap_cmim and MOS instance with the tool's fixed seeds.\n")
     print(f"Made by `python3 runs/mismatch.py {corner} {level} {skew}`, which runs\n")
     print(f"    {' '.join(command)}\n")
     print("| Figure | Nominal | Mean | Sigma | Least | Greatest |")

@@ -10,42 +10,54 @@ A passive LO quadrature generator can deliver up to 3 dB more loss to one quad t
                                       ^ lo_ip/lo_in                          ^ lo_qp/lo_qn
  lo --> lo_coupler --cpl--> lo_transformer I (2:3, center tap vlo_i)         |
                    +-thru-----------------------------------> lo_transformer Q (2:3, center tap vlo_q)
- iref --> bias --> vb, vlo_i, vlo_q            iq_core = both mixer cores
+ iref --> bias --> vb, vlo_i, vlo_q            iq_core = both mixer cores, drawn
 ```
 
 ## Results
 
-All figures below are on the schematic: transistors with estimated wire loads, and the passives as models. Nothing is drawn or extracted yet. They come from the `signoff run signoff/wasiq.toml` of the last CI run (`make check` in a fresh clone), whose verdict was SIGNOFF OPEN: every locked row that has a bench is met, the two planted circuit faults are caught, and only the model rows are open. The worst corner is the one that the tool reports for each row over tt, ss_cold, ss_hot, ff_hot and ff_cold.
+iq_core, which holds both mixer cores, is drawn by layout/iq_core.py and simulated from its extracted netlist (capacitance only). bias stays a schematic, and the passives are models, so signoff labels every converter row "on the schematic". The extracted figures come from the `signoff run signoff/wasiq.toml` of the last CI run (`make check` in a fresh clone), whose verdict was SIGNOFF OPEN: every locked row that has a bench is met at the five corners, the three planted faults are caught, and only the model rows are open. The schematic column is from `signoff sim` of every bench at the five corners on commit c72a407, the repaired circuit before it was drawn, with estimated wire loads and the 2 ps step of that commit.
 
-| Row | Limit | tt | Worst | Worst at |
-|---|---|---|---|---|
-| Conversion gain of each channel, -4 dBm LO | at least 3 dB | 11.95 dB | 10.78 dB | ff_hot, +3 dB skew |
-| I/Q gain difference, LO -7 to +1 dBm, 3 dB skew either way | at most 1 dB | 0.43 dB | 0.71 dB | ss_hot, -7 dBm, +3 dB skew |
-| I/Q gain difference, 10 mismatch samples at tt | at most 1 dB | | 0.62 dB | -7 dBm, +3 dB skew, sample 6 |
-| I/Q gain difference, stretch | at most 0.5 dB | 0.43 dB | 0.71 dB (missed) | ss_hot, -7 dBm |
-| I/Q phase error, -4 dBm LO | at most 3 deg | 0.63 deg | 2.07 deg | ss_hot, -3 dB skew |
-| Largest HBT collector-emitter voltage | at most 1.5 V | 1.04 V | 1.23 V | ff_hot, +1 dBm |
-| RF input S11, 5.6 to 5.9 GHz | at most -7 dB | -19.3 dB | -13.7 dB | ff_cold |
-| IF -3 dB bandwidth | at least 100 MHz | 515 MHz | 411 MHz | ss_hot |
-| IF path peaking up to 20 GHz | at most 1 dB | 0.05 dB | 0.07 dB | ff_cold |
-| Total power at 2.5 V, 27 C, with iref | at most 16 mW | 8.95 mW | | tt only |
-| DSB noise figure, estimate from .noise (stretch) | at most 18 dB | 15.3 dB | 16.8 dB | ss_hot |
-| LO common mode apart from LO products (own row) | at most 20 mV | | 0.79 mV | ff_cold, +1 dBm |
-| LO transformer primary reflection (own row) | at most 0.15 | 0.028 | 0.140 | ss_hot |
-| Model gain against the transistors | at most 1 dB | not built | | |
-| IIP3 (model) | at least -20 dBm | not built | | |
+| Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Worst at |
+|---|---|---|---|---|---|
+| Conversion gain of each channel, -4 dBm LO | at least 3 dB | 10.84 dB | 11.83 dB | 10.81 dB | ff_hot, +3 dB skew |
+| I/Q gain difference, LO -7 to +1 dBm, 3 dB skew either way | at most 1 dB | 0.57 dB | 0.34 dB | 0.56 dB | ss_hot, -7 dBm, +3 dB skew |
+| I/Q gain difference, 10 mismatch samples at tt | at most 1 dB | not run | | 0.52 dB | -7 dBm, +3 dB skew, sample 6 |
+| I/Q gain difference, 10 mismatch samples at ss_hot (own row) | at most 1 dB | not run | | 0.77 dB | -7 dBm, +3 dB skew, sample 6 |
+| I/Q gain difference, stretch | at most 0.5 dB | 0.57 dB (missed) | 0.34 dB | 0.56 dB (missed) | ss_hot, -7 dBm |
+| I/Q phase error, -4 dBm LO | at most 3 deg | 0.68 deg | 0.11 deg | 0.61 deg | ff_hot, +3 dB skew |
+| I/Q phase error, 10 mismatch samples at ss_hot (own row) | at most 3 deg | not run | | 1.01 deg | -3 dB skew, sample 8 |
+| Largest HBT collector-emitter voltage | at most 1.5 V | 1.18 V | 1.03 V | 1.17 V | ff_hot, +1 dBm |
+| RF input S11, 5.6 to 5.9 GHz | at most -7 dB | -14.1 dB | -19.3 dB | -13.4 dB | ff_cold |
+| IF -3 dB bandwidth | at least 100 MHz | 404 MHz | 525 MHz | 416 MHz | ss_hot |
+| IF path peaking up to 20 GHz | at most 1 dB | 0.07 dB | 0.05 dB | 0.07 dB | ff_cold |
+| Total power at 2.5 V, 27 C, with iref | at most 16 mW | 11.4 mW | 11.4 mW | | tt only |
+| DSB noise figure, estimate from .noise (stretch) | at most 18 dB | 17.2 dB | 15.4 dB | 16.9 dB | ss_hot |
+| LO common mode apart from LO products (own row) | at most 20 mV | 1.4 mV | 1.2 mV | 3.3 mV | ff_cold, +1 dBm |
+| LO transformer primary reflection (own row) | at most 0.15 | 0.140 | 0.028 | 0.140 | ss_hot |
+| Model gain against the transistors | at most 1 dB | not built | | | |
+| IIP3 (model) | at least -20 dBm | not built | | | |
 
-Other figures of the same run:
+The drawn core is 124.6 um wide and 117.1 um tall, 14,593 um2. It passes DRC and LVS, and `signoff run signoff/iq_core.toml` ends SIGNOFF PASS with its own row, the IF bandwidth of the extracted core alone, met at every corner (416 MHz worst, ss_hot).
 
-- The weak quad sees 184 mV of differential LO at ss_hot with -7 dBm LO and 3 dB extra loss on its port (at least 150 mV is needed, 185 mV was the aim). The strong quad at +1 dBm sees up to 0.67 V.
-- One CB unit carries 97 uA at tt in the conv bench and 97 uA in the ifbw bench, which returns the emitters through a bench inductor with the balun's 2.4 ohm.
-- The 30-sample mismatch run at tt (-7 dBm, +3 dB skew) gives an I/Q gain sigma of 0.13 dB with a worst sample of 0.64 dB. It is recorded in runs/mismatch_30.md.
-- A conv run takes 20 to 23 CPU seconds at the 2 ps step chosen in runs/conv_timestep.md.
-- The CI runs of this session took 437 to 477 s of wall time on 8 cores, of which the two planted faults took about 225 s.
+![iq_core layout](doc/plots/iq_core_layout.png)
 
-The I/Q phase error at +1 dBm LO with 3 dB of skew reaches 14 degrees at ss_hot and 4.4 degrees at tt. Each channel's IF phase moves with its own LO amplitude, so unequal drive shows up as phase error at the top of the LO range. The specification holds phase only at -4 dBm, where it is met, but a receiver that calibrates I/Q phase at one LO level should know about it.
+Other figures of the same CI run:
 
-The two plots below are made by `make plots` (doc/plots/make_plots.py) from the run folders of a CI run of this design. The first shows the flat-gain window: the I channel, with 3 dB less LO, catches up with Q as the LO rises, and the gap stays under 0.75 dB at every corner. The second is the IF response of the ifbw bench at each corner.
+- The weak quad sees 185 mV of differential LO at ss_hot with -7 dBm LO and 3 dB extra loss on its port (at least 150 mV is needed, 185 mV was the aim). The strong quad at +1 dBm sees up to 0.67 V.
+- One CB unit carries 141 uA at tt, 1.4 times iref, in the conv bench and in the ifbw bench, which returns the emitters through a bench inductor with the balun's 2.4 ohm.
+- A conv run on the extracted core takes 40 to 55 CPU seconds at the 3 ps step chosen in runs/conv_timestep.md.
+- CI_TIME
+
+Records made outside CI, each named in its file:
+
+- runs/crossings.md: every row that holds at every corner, at six crossings of the ranges (slow and cold at 2.7 V, fast and hot at 2.3 V, typical hot at 2.7 V, and res and cap moved apart at 105 C). No binding row is missed there; the worst are 0.66 dB of I/Q gain difference (ss, res bcs, cap wcs) and 1.60 degrees of phase error (ss, res wcs, cap bcs).
+- runs/mismatch_30_tt.md and runs/mismatch_30_ss_hot.md: 30 samples at -7 dBm with the loss on the I port. The I/Q gain sigma is 0.10 dB at tt and 0.11 dB at ss_hot, with worst samples of 0.52 and 0.77 dB.
+- runs/lo_law.md: each channel's gain and IF phase against its own LO amplitude at ss_hot and ss_cold, before and after the repair, and the one-variable runs that found its cause.
+- runs/conv_timestep.md: the conv time step at tt and ss_hot.
+
+The I/Q phase error at +1 dBm LO with 3 dB of skew reaches 5.3 degrees at ss_hot on the schematic (14 before the repair). Each channel's IF phase still moves with its own LO amplitude, by about 8 degrees from 180 to 670 mV at ss_hot, so unequal drive shows up as phase error at the top of the LO range. The specification holds phase only at -4 dBm, where it is met, but a receiver that calibrates I/Q phase at one LO level should know about it.
+
+The two plots below are made by `make plots` (doc/plots/make_plots.py) from the run folders of a CI run. They were drawn before the repair and have not been redrawn. The first shows the flat-gain window: the I channel, with 3 dB less LO, catches up with Q as the LO rises. The second is the IF response of the ifbw bench at each corner.
 
 ![Conversion gain against LO power](doc/plots/conv_gain.png)
 
@@ -57,9 +69,11 @@ The two plots below are made by `make plots` (doc/plots/make_plots.py) from the 
 |---|---|---|
 | rf | in | 50 ohm, DC grounded through the balun |
 | lo | in | 50 ohm, -7 to +1 dBm at 5.76 GHz |
-| if_i, if_q | out | single-ended IF, DC coupled, into 1 pF and 5 kohm to gnd. For RF above LO, if_q leads if_i by 90 degrees |
+| if_i, if_q | out | single-ended IF, DC coupled, into 1 pF and 5 kohm to gnd. For RF above LO, if_q leads if_i by 90 degrees. DC level 0.35 V (ss_cold) to 1.06 V (ff_hot), 0.69 V at tt, moving by at most 8 mV over the LO range at one corner. Ripple at twice the LO 1.3 to 6.2 mV in amplitude (most at ff_cold, +1 dBm), against an IF tone of about 12 mV at -40 dBm RF |
 | iref | in | 100 uA reference current into the pin, which sits near one Vbe |
 | vdd, gnd | supply | 2.3 to 2.7 V |
+
+The IF level and ripple are conv's if_dc_i_v, if_dc_q_v and if_ripple_mv over the 30 nominal runs of the last CI run (five corners, -7, -4 and +1 dBm, 3 dB of loss on either port), on the extracted core.
 
 The phase order matters to the receiver that follows. With if_q inverted, the image at 5.72 GHz is selected in place of 5.8 GHz, so phase_err_deg is measured against the signed 90 degrees, and an inverted Q channel reads about 180 degrees.
 
@@ -68,14 +82,16 @@ The phase order matters to the receiver that follows. With if_q inverted, the im
 | Block | File | Form |
 |---|---|---|
 | wasiq | ip/wasiq.sp | top level |
-| iq_core | ip/iq_core.sp | both mixer cores, I and Q |
-| mixer_core | ip/mixer_core.sp | six degenerated CB units per side, quad with base stoppers, PMOS mirror load with Rf and Cf, follower with a collector diode |
-| bias | ip/bias.sp | CB base bias from iref, LO center-tap bias from a replica of the load diode |
+| iq_core | ip/iq_core.sp, layout/iq_core.py | both mixer cores, I and Q, drawn and extracted |
+| mixer_core | ip/mixer_core.sp | six degenerated CB units per side at 1.4 iref, quad of two-unit devices, PMOS mirror load with Rf and Cf, follower with a collector diode |
+| bias | ip/bias.sp | CB base bias from iref, LO center-tap bias from a replica of the load diode, fed to each center tap through 100 ohm |
 | rf_balun | ip/rf_balun.sp | model: lumped Marchand balun, Q = 12, cap_cmim |
 | lo_coupler | ip/lo_coupler.sp | model: lumped quarter-wave coupler, Q = 12, rppd termination, loss pads |
 | lo_transformer | ip/lo_transformer.sp | model: 2:3 center-tapped transformer, k = 0.75, Q = 12, tuned and loaded |
 
-The benches are plain ngspice decks in benches/. conv, s11, ifbw, ifloop and noise carry the locked rows. balun, coupler and lo_match are small AC checks of the passive models, and lo_match carries the project's own row on the transformer primary's reflection (at most 0.15, 0.140 at ss_hot). The Python measurements that run after each deck are in measure/, with their tests in tests/.
+The benches are plain ngspice decks in benches/. conv, s11, ifbw, ifloop and noise carry the locked rows. balun, coupler and lo_match are small AC checks of the passive models, and lo_match carries the project's own row on the transformer primary's reflection (at most 0.15). lo_law drives each quad from its own fixed source through its transformer and prints each channel's gain and IF phase, for the records in runs/. The Python measurements that run after each deck are in measure/, with their tests in tests/.
+
+The layout puts the CB units of both cores in one two-column array on the axis, each row holding an I and a Q unit and alternating sides, so both channels share the array's centroid. Each quad sits just beside the array with its emitter row facing its channel's emitter buses, because the capacitance on those nodes turns LO amplitude into IF phase (runs/lo_law.md); they extract at about 12.5 fF each. The PMOS mirror is one interdigitated device with dummy fingers, Rf has dummy stripes, and the Q side is the mirror image of the I side. Every port is labelled on metal in the top cell.
 
 ## Use
 
@@ -84,18 +100,16 @@ Two commands cover the work:
     make sim      # every bench at the typical corner, with the rows it meets or misses
     make check    # build, pytest, signoff run on every configuration in signoff/, pending list
 
-`make passives` runs the AC checks of the passive models at typical, and `make plots` redraws the plots (it needs matplotlib, which CI does not install).
+`make layout` draws iq_core into build/gds/iq_core.gds (the build does it first), `make crossings` and `make records` remake the records in runs/ (each takes several minutes and runs outside CI), `make passives` runs the AC checks of the passive models at typical, and `make plots` redraws the plots (it needs matplotlib, which CI does not install). `python3 doc/plots/layout_png.py` redraws the picture of the layout with KLayout.
 
-`signoff` is a required tool. It runs the benches at every corner of the locked limits, with mismatch samples where a row asks for them, and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make check` prints. CI runs `.ci/run`, which installs pytest and numpy and then calls `make check`.
+`signoff` is a required tool. It runs the benches at every corner of the locked limits, with mismatch samples where a row asks for them, and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make check` prints. CI runs `.ci/run`, which installs pytest and numpy, checks that signoff, ngspice, make and klayout are there, and then calls `make check`.
 
-`make build` checks that benches/hbt_nodes.inc, the save list of every HBT's collector and emitter that the conv bench writes, is current. It is generated by `python3 -m measure.hbt_nodes` from the netlists.
+`make build` draws the core and checks that benches/hbt_nodes.inc, the save list of every HBT's collector and emitter that the conv bench writes, is current. It is generated by `python3 -m measure.hbt_nodes` from the netlists, and names each node of the drawn core both as in the schematic and as in its extracted netlist.
 
 ## What has not been done
 
 - The Verilog-A model, its model bench and the rows that it carries (model gain agreement and IIP3).
-- The layout of iq_core with DRC, LVS and extraction, so every figure is from the schematic.
-- The three planted faults.
-- The crossing runs (slow and cold, fast and hot at low supply, and res, cap and hbt moved apart at 105 C).
+- The planted circuit fault that moves a figure of the model, and the model's share of the CB reference fault. Two circuit faults (if_pole_cap, cb_reference) and the layout fault (q_lo_pins) are planted and caught.
 - The datasheet and its porting section.
 
 Each of these stands in signoff/pending. The design review and its status are in doc/design_review.rst, and design failures with their fixes in doc/design_failures.rst.
