@@ -24,15 +24,15 @@ iq_core, which holds both mixer cores, is drawn by layout/iq_core.py and simulat
 | I/Q gain difference, 10 mismatch samples at tt | at most 1 dB | not run | | 0.52 dB | -7 dBm, +3 dB skew, sample 6 |
 | I/Q gain difference, 10 mismatch samples at ss_hot (own row) | at most 1 dB | not run | | 0.77 dB | -7 dBm, +3 dB skew, sample 6 |
 | I/Q gain difference, stretch | at most 0.5 dB | 0.57 dB (missed) | 0.34 dB | 0.56 dB (missed) | ss_hot, -7 dBm |
-| I/Q phase error, -4 dBm LO | at most 3 deg | 0.68 deg | 0.11 deg | 0.61 deg | ff_hot, +3 dB skew |
+| I/Q phase error, -4 dBm LO | at most 3 deg | 0.68 deg | 0.16 deg | 0.61 deg | ff_hot, +3 dB skew |
 | I/Q phase error, 10 mismatch samples at ss_hot (own row) | at most 3 deg | not run | | 1.01 deg | -3 dB skew, sample 8 |
-| Largest HBT collector-emitter voltage | at most 1.5 V | 1.18 V | 1.03 V | 1.17 V | ff_hot, +1 dBm |
-| RF input S11, 5.6 to 5.9 GHz | at most -7 dB | -14.1 dB | -19.3 dB | -13.4 dB | ff_cold |
+| Largest HBT collector-emitter voltage | at most 1.5 V | 1.18 V | 1.02 V | 1.17 V | ff_hot, +1 dBm |
+| RF input S11, 5.6 to 5.9 GHz | at most -7 dB | -14.1 dB | -17.7 dB | -13.4 dB | ff_cold |
 | IF -3 dB bandwidth | at least 100 MHz | 404 MHz | 525 MHz | 416 MHz | ss_hot |
 | IF path peaking up to 20 GHz | at most 1 dB | 0.07 dB | 0.05 dB | 0.07 dB | ff_cold |
 | Total power at 2.5 V, 27 C, with iref | at most 16 mW | 11.4 mW | 11.4 mW | | tt only |
-| DSB noise figure, estimate from .noise (stretch) | at most 18 dB | 17.2 dB | 15.4 dB | 16.9 dB | ss_hot |
-| LO common mode apart from LO products (own row) | at most 20 mV | 1.4 mV | 1.2 mV | 3.3 mV | ff_cold, +1 dBm |
+| DSB noise figure, estimate from .noise (stretch) | at most 18 dB | 17.2 dB | 15.5 dB | 16.9 dB | ss_hot |
+| LO common mode apart from LO products (own row) | at most 20 mV | 1.4 mV | 2.5 mV | 3.3 mV | ff_cold, +1 dBm |
 | LO transformer primary reflection (own row) | at most 0.15 | 0.140 | 0.028 | 0.140 | ss_hot |
 | Model gain against the transistors | at most 1 dB | not built | | | |
 | IIP3 (model) | at least -20 dBm | not built | | | |
@@ -44,9 +44,9 @@ The drawn core is 124.6 um wide and 117.1 um tall, 14,593 um2. It passes DRC and
 Other figures of the same CI run:
 
 - The weak quad sees 185 mV of differential LO at ss_hot with -7 dBm LO and 3 dB extra loss on its port (at least 150 mV is needed, 185 mV was the aim). The strong quad at +1 dBm sees up to 0.67 V.
-- One CB unit carries 141 uA at tt, 1.4 times iref, in the conv bench and in the ifbw bench, which returns the emitters through a bench inductor with the balun's 2.4 ohm.
+- One CB unit carries 141.1 uA at tt, 1.4 times iref, in the conv bench and 141.3 uA in the ifbw bench, which returns the emitters through a bench inductor with the balun's 2.4 ohm.
 - A conv run on the extracted core takes 40 to 55 CPU seconds at the 3 ps step chosen in runs/conv_timestep.md.
-- CI_TIME
+- The CI run took 1370 s of wall time on 8 cores, inside the 30 minute aim. The converter's rows took 788 s and its two planted circuit faults 562 s; iq_core's whole sign-off, with its layout fault, took seconds.
 
 Records made outside CI, each named in its file:
 
@@ -55,9 +55,9 @@ Records made outside CI, each named in its file:
 - runs/lo_law.md: each channel's gain and IF phase against its own LO amplitude at ss_hot and ss_cold, before and after the repair, and the one-variable runs that found its cause.
 - runs/conv_timestep.md: the conv time step at tt and ss_hot.
 
-The I/Q phase error at +1 dBm LO with 3 dB of skew reaches 5.3 degrees at ss_hot on the schematic (14 before the repair). Each channel's IF phase still moves with its own LO amplitude, by about 8 degrees from 180 to 670 mV at ss_hot, so unequal drive shows up as phase error at the top of the LO range. The specification holds phase only at -4 dBm, where it is met, but a receiver that calibrates I/Q phase at one LO level should know about it.
+The I/Q phase error at +1 dBm LO with 3 dB of skew reaches 4.6 degrees at ss_hot on the extracted core (14 before the repair). Each channel's IF phase still moves with its own LO amplitude, by about 8 degrees from 180 to 670 mV at ss_hot, so unequal drive shows up as phase error at the top of the LO range. The specification holds phase only at -4 dBm, where it is met, but a receiver that calibrates I/Q phase at one LO level should know about it.
 
-The two plots below are made by `make plots` (doc/plots/make_plots.py) from the run folders of a CI run. They were drawn before the repair and have not been redrawn. The first shows the flat-gain window: the I channel, with 3 dB less LO, catches up with Q as the LO rises. The second is the IF response of the ifbw bench at each corner.
+The two plots below are made by `make plots` (doc/plots/make_plots.py) from the run folders of the last CI run. The first shows the flat-gain window: the I channel, with 3 dB less LO, catches up with Q as the LO rises, and the gap stays under 0.57 dB at every corner. The second is the IF response of the ifbw bench at each corner on the extracted core.
 
 ![Conversion gain against LO power](doc/plots/conv_gain.png)
 
