@@ -15,7 +15,7 @@ A passive LO quadrature generator can deliver up to 3 dB more loss to one quad t
 
 ## Results
 
-iq_core, which holds both mixer cores, is drawn by layout/iq_core.py and simulated from its extracted netlist (capacitance only). bias stays a schematic, and the passives are models, so signoff labels every converter row "on the schematic". The extracted figures come from the `signoff run signoff/wasiq.toml` of the last CI run (`make check` in a fresh clone), whose verdict was SIGNOFF OPEN: every locked row that has a bench is met at the five corners, the three planted faults are caught, and only the model rows are open. The schematic column is from `signoff sim` of every bench at the five corners on commit c72a407, the repaired circuit before it was drawn, with estimated wire loads and the 2 ps step of that commit.
+iq_core, which holds both mixer cores, is drawn by layout/iq_core.py and simulated from its extracted netlist (capacitance only). bias stays a schematic, and the passives are models, so signoff labels every converter row "on the schematic". The extracted figures come from the `signoff run signoff/wasiq.toml` of the last CI run (`make check` in a fresh clone), whose verdict was SIGNOFF OPEN: every locked row that has a bench is met at the five corners, the three planted faults are caught, and only the model rows are open. The schematic column is from `signoff sim` of every bench at the five corners on commit c72a407 (through a scratch copy of the configuration, not kept), the repaired circuit before it was drawn, with estimated wire loads and the 2 ps step of that commit.
 
 | Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Worst at |
 |---|---|---|---|---|---|
