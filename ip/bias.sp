@@ -43,8 +43,8 @@ xcvq ct_q gnd cap_cmim w=36u l=36u
 
 * center-tap feed
 * The secondaries put a few nH in series with the quad bases in common mode,
-* and the quads oscillate near 26 GHz as followers into their emitter nodes
-* when the tap is decoupled straight to gnd. 25 ohm was already quiet at
+* and the quads oscillate as followers into their emitter nodes, with 200 to
+* 280 mV at the LO pins, when the tap is decoupled straight to gnd. 25 ohm was already quiet at
 * ff_cold, tt and ss_cold, so 100 ohm leaves a factor of four.
 xrcti ct_i vlo_i gnd rppd w=2u l=0.5u b=0 $ 100 ohm
 xrctq ct_q vlo_q gnd rppd w=2u l=0.5u b=0

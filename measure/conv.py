@@ -4,16 +4,15 @@ import sys
 
 import numpy as np
 
-from measure import analysis, netlist, rawfile
+from measure import analysis, netlist, rawfile, response
 from measure.common import MeasureError, main, run_file, vector
 
 RF_FREQUENCY = 5.8e9
 LO_FREQUENCY = 5.76e9
 IF_FREQUENCY = 40e6
 WINDOW = (30e-9, 55e-9)
-# the balun's shorted end on rfp returns the emitter current of twelve CB units
+# the balun's shorted end on rfp returns the emitter current of the CB units on that side
 CB_PROBE = "i(l.xdut.xbal.lb2)"
-CB_UNITS_PER_SIDE = 12
 # mixing products near the RF, up to the third LO harmonic
 SPURS = tuple(harmonic * LO_FREQUENCY + offset * IF_FREQUENCY for harmonic in (1, 2, 3) for offset in (-1, 0, 1))
 # LO harmonics with their RF sidebands, up to the sixth harmonic
@@ -110,7 +109,7 @@ def measure(folder):
     lo_open, _ = analysis.fit_tone(time, vector(plot, "v(lo_open)"), LO_FREQUENCY, start, stop, SPURS)
     figures["plo_dbm"] = 10 * np.log10(lo_open ** 2 / (8 * 50) * 1e3)
 
-    figures["cb_current_ua"] = analysis.average(time, vector(plot, CB_PROBE), start, stop) / CB_UNITS_PER_SIDE * 1e6
+    figures["cb_current_ua"] = analysis.average(time, vector(plot, CB_PROBE), start, stop) / response.CB_UNITS_PER_SIDE * 1e6
     return figures
 
 

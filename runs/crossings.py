@@ -65,11 +65,10 @@ def main():
     if not table.is_file():
         sys.stderr.write(run.stdout[-4000:] + run.stderr[-4000:])
         raise SystemExit("signoff left no spec table")
-    corners = ",".join(name for name, *_ in CORNERS)
     # one corner a call: signoff refuses a supply-free deck over corners of different supplies
     passives = []
     for bench in PASSIVE_BENCHES:
-        for corner in corners.split(","):
+        for corner, *_ in CORNERS:
             sim = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner],
                                  cwd=ROOT, capture_output=True, text=True)
             lines = [line for line in sim.stdout.splitlines() if line.startswith(bench + " ")]

@@ -32,6 +32,11 @@ def figures(folder):
     return values
 
 
+def spread(values):
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
 def main():
     if len(sys.argv) != 4:
         raise SystemExit(__doc__)
@@ -57,12 +62,10 @@ def main():
     print("|---|---|---|---|---|---|")
     for name in FIGURES:
         values = [sample[name] for sample in drawn]
-        mean = sum(values) / len(values)
-        sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+        mean, sigma = spread(values)
         print(f"| {name} | {base[name]:.3f} | {mean:.3f} | {sigma:.3f} | {min(values):.3f} | {max(values):.3f} |")
     signed = [sample["gain_i_db"] - sample["gain_q_db"] for sample in drawn]
-    mean = sum(signed) / len(signed)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in signed) / (len(signed) - 1))
+    mean, sigma = spread(signed)
     print(f"\nThe signed I/Q gain difference (I less Q) has a mean of {mean:+.3f} dB and a sigma of {sigma:.3f} dB; "
           f"{sum(1 for value in signed if value * mean < 0)} of {SAMPLES} samples lie on the other side of zero.")
     return 0
