@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := conv s11 ifbw ifloop noise
 
-.PHONY: all build test sim passives plots layout crossings records check pending clean
+.PHONY: all build test sim passives plots layout model crossings records check pending clean
 
 all: build
 
@@ -15,8 +15,13 @@ layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/iq_core.py
 
-# the drawn core, and the generated save list for the HBT terminals checked against its generator
-build: layout
+# behavioural mixer core
+model:
+	mkdir -p build/model
+	openvaf model/wasiq_core.va -o build/model/wasiq_core.osdi
+
+# the drawn core, the model, and the generated save list for the HBT terminals checked against its generator
+build: layout model
 	$(PYTHON) -m measure.hbt_nodes --check
 
 test:

@@ -82,6 +82,12 @@ def fit_tone(time, values, frequency, start, stop, spurs=()):
     return float(math.hypot(cosine, sine)), float(wrap_degrees(phase))
 
 
+def tone_amplitudes(time, values, frequencies, start, stop):
+    """Amplitudes of several tones fitted together with mean and slope over the window, in the given order."""
+    _, _, _, solution = _least_squares(time, values, start, stop, tuple(frequencies))
+    return [float(math.hypot(solution[2 + 2 * index], solution[3 + 2 * index])) for index in range(len(frequencies))]
+
+
 def wrap_degrees(angle):
     return (angle + 180.0) % 360.0 - 180.0
 

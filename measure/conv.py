@@ -21,14 +21,16 @@ CM_TONES = tuple(sorted({abs(harmonic * LO_FREQUENCY + offset * IF_FREQUENCY)
 LO_PAIRS = {"i": ("xdut.lo_ip", "xdut.lo_in"), "q": ("xdut.lo_qp", "xdut.lo_qn")}
 
 
-def gains(time, if_i, if_q, rf_open):
+def gains(time, if_i, if_q, rf_open, rf_frequency=RF_FREQUENCY, lo_frequency=LO_FREQUENCY):
     """Conversion gain of each channel in dB and the I/Q phase error in degrees."""
     start, stop = WINDOW
-    rf_amplitude, _ = analysis.fit_tone(time, rf_open, RF_FREQUENCY, start, stop, SPURS)
+    if_frequency = rf_frequency - lo_frequency
+    spurs = tuple(harmonic * lo_frequency + offset * if_frequency for harmonic in (1, 2, 3) for offset in (-1, 0, 1))
+    rf_amplitude, _ = analysis.fit_tone(time, rf_open, rf_frequency, start, stop, spurs)
     if rf_amplitude <= 0:
         raise MeasureError("RF source amplitude is zero")
-    amplitude_i, phase_i = analysis.fit_tone(time, if_i, IF_FREQUENCY, start, stop, SPURS)
-    amplitude_q, phase_q = analysis.fit_tone(time, if_q, IF_FREQUENCY, start, stop, SPURS)
+    amplitude_i, phase_i = analysis.fit_tone(time, if_i, if_frequency, start, stop, spurs)
+    amplitude_q, phase_q = analysis.fit_tone(time, if_q, if_frequency, start, stop, spurs)
     if amplitude_i <= 0 or amplitude_q <= 0:
         raise MeasureError("no IF output on one of the channels")
     gain_i = 20 * np.log10(amplitude_i / (rf_amplitude / 2))
