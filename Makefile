@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := conv s11 ifbw ifloop noise
 
-.PHONY: all build test sim passives plots layout model crossings records check pending clean
+.PHONY: all build test sim passives plots layout model crossings records lo-sweep ism-band linearity blockers fault-model check pending clean
 
 all: build
 
@@ -51,6 +51,24 @@ crossings: build
 records: build
 	$(PYTHON) runs/mismatch.py tt -7 3 > runs/mismatch_30_tt.md.new && mv runs/mismatch_30_tt.md.new runs/mismatch_30_tt.md
 	$(PYTHON) runs/mismatch.py ss_hot -7 3 > runs/mismatch_30_ss_hot.md.new && mv runs/mismatch_30_ss_hot.md.new runs/mismatch_30_ss_hot.md
+
+# model sweeps over LO power and the ISM band at every corner, with transistor points (each takes 10 to 20 minutes)
+lo-sweep: build
+	$(PYTHON) runs/lo_sweep.py > runs/lo_sweep.md.new && mv runs/lo_sweep.md.new runs/lo_sweep.md
+
+ism-band: build
+	$(PYTHON) runs/ism_band.py > runs/ism_band.md.new && mv runs/ism_band.md.new runs/ism_band.md
+
+# IIP3 and compression against LO power, and IIP2 from two blockers on the transistors
+linearity: build
+	$(PYTHON) runs/linearity.py > runs/linearity.md.new && mv runs/linearity.md.new runs/linearity.md
+
+blockers: build
+	$(PYTHON) runs/blockers.py > runs/blockers.md.new && mv runs/blockers.md.new runs/blockers.md
+
+# the model bench on a copy with the CB reference fault applied
+fault-model: build
+	$(PYTHON) runs/fault_model.py cb_reference tt ss_hot > runs/cb_reference_model.md.new && mv runs/cb_reference_model.md.new runs/cb_reference_model.md
 
 pending:
 	@echo "signoff/pending:"

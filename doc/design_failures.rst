@@ -102,3 +102,32 @@ term over a 25 ns window, and from there into the IF tone, which cost
 0.43 dB in a synthetic test. The fit now also carries the strong mixing
 products (the first three LO harmonics and their 40 MHz sidebands), and the
 test tests/test_analysis.py::test_fit_ignores_rf_feedthrough keeps it so.
+
+Two-tone levels fixed in dBm
+----------------------------
+
+The first model bench ran its two tones at -30 and -20 dBm. With the model's
+intercept near +4 dBm, IM3 at -30 dBm sat 67 dB under the tones, and the
+IM3 slope between the two levels read 2.91 to 3.09 dB/dB at tt, close to the
+simulator's floor. A circuit with a low intercept would instead have been
+driven into compression, which fails the slope check. The bench now predicts
+the intercept from the characterised cubic and the RF source's gain to the
+emitters, and runs the tones 25 and 17 dB below it. IM3 then sits 34 to
+50 dB under the tones, and the slopes read 2.99 to 3.03 dB/dB at the five
+corners.
+
+IF gain resistor ten times too long is not a model fault
+--------------------------------------------------------
+
+The IF gain resistor written ten times too long was tried first as the
+planted fault that moves a figure of the model. With 11 kohm the IF path no
+longer has one pole, and the characterisation stops with the one-pole fit
+0.83 dB off the held AC response up to 1 GHz (tt, schematic). The model row
+then fails for want of a model, not through a figure. A hand estimate puts the
+model's intercept with that fault near -12 dBm, still above the
+specification's -20 dBm, because the output stage's cubic grows with the
+square of the gain while the input pair's stays. The planted fault is now the
+center-tap decoupling placed on the quad side of the feed resistor, which
+the model, characterised with the LO forced at the pins, cannot follow. The
+quads then oscillate in common mode, the transistor converter loses 5.4 dB
+on the weak channel at tt, and model_gain_agreement fails.

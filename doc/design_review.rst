@@ -77,8 +77,13 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
        aimed at vce_max instead, because the bias replica branch loses its
        drop (xcopy reaches 1.67 V at ff_hot in the faults check of the last
        CI run).
-     - Planted fault cb_reference, caught by vce_max. CI. Its move of the
-       model's IIP3 and gain waits for the model (signoff/pending).
+     - Planted fault cb_reference, caught by vce_max. CI. The model bench
+       on the faulted circuit (runs/cb_reference_model.md, recorded) moves
+       the model's IIP3 by -3.3 dB at tt (4.0 to 0.7 dBm) and -1.3 dB at
+       ss_hot, and its gain with the transistors' (-1.9 and -2.9 dB), so
+       model_gain_agreement still holds (0.16 and 0.28 dB). The circuit
+       fault that moves a model figure is center_tap_decap, caught by
+       model_gain_agreement. CI.
    * - R7
      - The CPU budget left out the faults and the model's two-tone run, so
        CI would land near 30 to 35 minutes.
@@ -86,7 +91,8 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
      - Tones at 5.800 and 5.810 GHz (100 ns window), the largest conv step
        within 0.05 dB of a 1 ps run, and a budget with the faults.
      - runs/conv_timestep.md picks the step at tt and ss_hot; a conv run
-       takes 40 to 55 CPU seconds. CI's wall time is in the README.
+       takes 40 to 55 CPU seconds, and the model bench about 255 CPU
+       seconds a corner. CI's wall time is in the README.
    * - R8
      - The five corners never move res, cap and hbt in opposite directions,
        where the phase error's resistor and capacitor terms add.
@@ -187,7 +193,8 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
      - None in the circuit. The single-ended, DC-coupled output follows the
        mirror diode, and the receiver can reject the beat as common mode
        between I and Q. The datasheet must state it.
-     - No row. The datasheet is not written yet (signoff/pending).
+     - No row. The datasheet states it, with the IIP2 of the extracted
+       core at tt and ff_hot from runs/blockers.md (recorded).
    * - W6
      - The IF output's DC level and its ripple at twice the LO were not
        stated, though the next stage must accept them.
@@ -200,5 +207,8 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
        55 ns, and a two-tone window starting at 20 ns moved IM3 by 1.2 dB.
      - minor
      - Every transient bench fits from 30 ns on.
-     - lo_law, the one new transient bench, uses the conv window of 30 to
-       55 ns (measure/conv.py).
+     - lo_law uses the conv window of 30 to 55 ns (measure/conv.py), and
+       the model bench's two-tone window is 30 to 130 ns (measure/ip3.py
+       fails an earlier start). The model's block runs force the LO at the
+       pins from their own operating point and fit from 10 ns, 0.006 dB
+       and 0.02 degree from a 30 to 55 ns fit at tt.

@@ -1,11 +1,10 @@
 """Model bench: characterise the core at this corner, then compare the model converter with the transistors."""
 
+import concurrent.futures
 import math
 import os
 import re
 import sys
-
-import numpy as np
 
 from measure import analysis, conv, ip3
 from measure.common import MeasureError, format_figures, vector
@@ -100,14 +99,17 @@ def main():
     try:
         setting = spice.environment()
         folder, header, netlist = setting["folder"], setting["header"], setting["netlist"]
-        parameters, _, _ = characterise.characterise(folder, header, netlist, setting["temp"])
-        with open(os.path.join(folder, "wasiq_core_model.lib"), "w") as handle:
-            handle.write(characterise.model_library(parameters))
 
-        model_plot = run_conv(folder, "model_conv", conv_body(True), header, netlist)
-        model = gains(model_plot)
-        estimate = intercept_estimate(model_plot, parameters)
-        transistors = gains(run_conv(folder, "transistor_conv", conv_body(False), header, netlist))
+        # The transistor run needs nothing from the model, so it runs beside the characterisation.
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            transistor_run = pool.submit(run_conv, folder, "transistor_conv", conv_body(False), header, netlist)
+            parameters, _, _ = characterise.characterise(folder, header, netlist, setting["temp"])
+            with open(os.path.join(folder, "wasiq_core_model.lib"), "w") as handle:
+                handle.write(characterise.model_library(parameters))
+            model_plot = run_conv(folder, "model_conv", conv_body(True), header, netlist)
+            model = gains(model_plot)
+            estimate = intercept_estimate(model_plot, parameters)
+            transistors = gains(transistor_run.result())
 
         levels = []
         for below in TWO_TONE_BELOW_DB:

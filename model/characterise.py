@@ -33,6 +33,9 @@ LO_AMPLITUDES = (0.1, 0.16, 0.25, 0.4, 0.6)
 # LO loading and channel phase are taken where -4 dBm puts the pins
 NOMINAL_AMPLITUDE = 0.25
 RF_AMPLITUDE = 5e-3
+# The block runs force the LO at the pins from their own operating point and
+# have no ramp or tap decoupling to settle, so they fit from 10 ns. Against a
+# 30 to 55 ns window at tt the gain moves by 0.006 dB and the phase by 0.02 degree.
 SWITCHING_STOP = 35e-9
 WINDOW = (10e-9, 35e-9)
 SPURS = tuple(harmonic * LO_FREQUENCY + offset * IF_FREQUENCY for harmonic in (1, 2, 3) for offset in (-1, 0, 1))

@@ -17,7 +17,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from measure import response  # noqa: E402
+from measure import ip3, rawfile, response  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
 RUN_NAME = re.compile(r"^(?P<corner>[a-z_]+?)_lo_skew_db_(?P<skew>-?[0-9.]+)_plo_(?P<plo>-?[0-9.]+)$")
@@ -81,6 +81,61 @@ def if_response(spec, output):
     figure.savefig(output)
 
 
+def s11(spec, output):
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    for index, corner in enumerate(CORNERS):
+        folder = spec / "s11" / corner
+        if not folder.is_dir():
+            continue
+        plot = rawfile.read_plot(str(folder / "s11.raw"), "ac")
+        frequency = np.real(plot.scale)
+        reflection = 2 * plot["v(rf)"] / plot["v(rf_open)"] - 1
+        axes.plot(frequency / 1e9, 20 * np.log10(np.abs(reflection)), color=f"C{index}", label=corner)
+    axes.axhline(-7, color="grey", linewidth=0.8, linestyle=":")
+    axes.axvspan(5.6, 5.9, color="grey", alpha=0.1)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("S11 (dB)")
+    axes.set_title("RF input match, extracted core (limit -7 dB from 5.6 to 5.9 GHz)", fontsize=10)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def two_tone(spec, output, corner="tt"):
+    """Tone and IM3 output of the model bench's two runs, with the slope 1 and 3 lines to the intercept."""
+    folder = spec / "model" / corner
+    runs = sorted(folder.glob("two_tone_*.raw"))
+    if len(runs) != 2:
+        raise SystemExit(f"expected two two-tone runs in {folder}, found {len(runs)}")
+    levels = [ip3.run_tones(*ip3.read_run(str(path))) for path in runs]
+    figures = ip3.intercepts(levels)
+    low = min(levels, key=lambda level: level["pin_dbm"])
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    for index, channel in enumerate(("i", "q")):
+        # output power into the 5 kohm load, in dBm
+        def power(level, kind):
+            return 10 * np.log10(level["amplitudes"][channel, "lower", kind] ** 2 / (2 * 5e3) * 1e3)
+        pins = np.array([level["pin_dbm"] for level in levels])
+        tones = np.array([power(level, "fundamental") for level in levels])
+        products = np.array([power(level, "IM3") for level in levels])
+        color = f"C{index}"
+        axes.plot(pins, tones, "o", color=color, label=f"{channel.upper()} tone at 40 MHz")
+        axes.plot(pins, products, "s", color=color, label=f"{channel.upper()} IM3 at 30 MHz")
+        intercept = figures[f"iip3_{channel}_dbm"]
+        span = np.array([low["pin_dbm"] - 10, intercept])
+        axes.plot(span, power(low, "fundamental") + (span - low["pin_dbm"]), "-", color=color, linewidth=0.8)
+        axes.plot(span, power(low, "IM3") + 3 * (span - low["pin_dbm"]), "--", color=color, linewidth=0.8)
+    axes.axvline(-20, color="grey", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("RF available power per tone (dBm)")
+    axes.set_ylabel("IF output power into 5 kohm (dBm)")
+    axes.set_title(f"Two tones at 5.800 and 5.810 GHz, model at {corner}, -4 dBm LO", fontsize=10)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", nargs="?", default=str(ROOT / "build/signoff/wasiq/spec"))
@@ -89,6 +144,8 @@ def main():
     here = pathlib.Path(__file__).resolve().parent
     conv_gain(spec, here / "conv_gain.png")
     if_response(spec, here / "if_response.png")
+    s11(spec, here / "s11.png")
+    two_tone(spec, here / "two_tone.png")
     return 0
 
 
