@@ -25,7 +25,9 @@ def gains(time, if_i, if_q, rf_open, rf_frequency=RF_FREQUENCY, lo_frequency=LO_
     """Conversion gain of each channel in dB and the I/Q phase error in degrees."""
     start, stop = WINDOW
     if_frequency = rf_frequency - lo_frequency
+    # IF harmonics too, which grow near compression
     spurs = tuple(harmonic * lo_frequency + offset * if_frequency for harmonic in (1, 2, 3) for offset in (-1, 0, 1))
+    spurs += tuple(harmonic * if_frequency for harmonic in (2, 3, 4))
     rf_amplitude, _ = analysis.fit_tone(time, rf_open, rf_frequency, start, stop, spurs)
     if rf_amplitude <= 0:
         raise MeasureError("RF source amplitude is zero")

@@ -8,6 +8,7 @@ import sys
 
 from measure import analysis, conv, ip3
 from measure.common import MeasureError, format_figures, vector
+from measure.rawfile import RawFileError
 from model import characterise, spice
 
 PLO = -4
@@ -39,9 +40,10 @@ def conv_body(model, plo=PLO, lo_skew_db=LO_SKEW_DB, prf=-40, two_tone=False, lo
         lines.append(line)
     body = "\n".join(lines)
 
-    body = re.sub(r"(?m)^\.param plo=.*$", f".param plo={plo}", body)
-    body = re.sub(r"(?m)^\.param lo_skew_db=.*$", f".param lo_skew_db={lo_skew_db}", body)
-    body = re.sub(r"(?m)^\.param prf=.*$", f".param prf={prf}", body)
+    for name, value in (("plo", plo), ("lo_skew_db", lo_skew_db), ("prf", prf)):
+        body, count = re.subn(rf"(?m)^\.param {name}=.*$", f".param {name}={value}", body)
+        if count != 1:
+            raise MeasureError(f"benches/conv.sp sets .param {name} {count} times, not once")
     first = 5.8e9 if rf_frequency is None else rf_frequency
     if two_tone:
         body = re.sub(r"(?m)^vrf rf_open 0 .*$",
@@ -133,7 +135,7 @@ def main():
             figures[f"n_{channel}"] = values["n"]
             figures[f"phase_term_{channel}_deg"] = values["phase"]
         text = format_figures(figures)
-    except (MeasureError, spice.SimulationError) as error:
+    except (MeasureError, RawFileError, spice.SimulationError) as error:
         print(f"model bench: error: {error}", file=sys.stderr)
         return 1
     print(text)

@@ -9,6 +9,7 @@ import numpy as np
 
 from measure import analysis
 from measure.common import MeasureError, vector
+from measure.rawfile import RawFileError
 from model import spice
 
 RF_FREQUENCY = 5.8e9
@@ -29,8 +30,8 @@ SWEEP_STEP = 0.001
 SWEEP_SPANS = (1, 1 / 2, 1 / 4, 1 / 8)
 
 # fixed LO sources, differential peak at the pins; -10 to +4 dBm at the port spans about 0.1 to 0.7 V
-LO_AMPLITUDES = (0.1, 0.16, 0.25, 0.4, 0.6)
-# LO loading and channel phase are taken where -4 dBm puts the pins
+LO_AMPLITUDES = (0.1, 0.16, 0.25, 0.4, 0.7)
+# LO loading is taken where -4 dBm puts the pins, and the phase law is centred there
 NOMINAL_AMPLITUDE = 0.25
 RF_AMPLITUDE = 5e-3
 # The block runs force the LO at the pins from their own operating point and
@@ -42,6 +43,7 @@ SPURS = tuple(harmonic * LO_FREQUENCY + offset * IF_FREQUENCY for harmonic in (1
 
 # a fit that misses by more than these fails the run
 MAX_GAIN_RESIDUAL_DB = 0.25
+MAX_PHASE_RESIDUAL_DEG = 0.3
 MAX_POLE_RESIDUAL_DB = 0.5
 MAX_SWEEP_RESIDUAL = 1e-4
 
@@ -293,15 +295,26 @@ def fit_switching(runs, held, temperature):
         if not 0.55 < n < 3.9:
             raise MeasureError(f"channel {name}: n = {n:.3f} sits at the edge of the search")
 
+        # phase term against LO amplitude, a parabola about the nominal amplitude
+        terms = np.array([math.degrees(cmath.phase(run["channels"][name]["gain"]
+                                                   * cmath.exp(1j * math.radians(run["channels"][name]["phase"]))
+                                                   / at_if)) for run in runs])
+        curve, slope, phase = np.polyfit(amplitudes - NOMINAL_AMPLITUDE, terms, 2)
+        phase_residual = float(np.max(np.abs(terms - np.polyval((curve, slope, phase), amplitudes - NOMINAL_AMPLITUDE))))
+        if phase_residual > MAX_PHASE_RESIDUAL_DEG:
+            raise MeasureError(f"channel {name}: the phase law misses by {phase_residual:.3f} deg")
+        if np.max(np.abs(terms)) >= 90:
+            raise MeasureError(f"channel {name}: IF phase term {np.max(np.abs(terms)):.1f} deg is out of range")
         channel = nominal["channels"][name]
-        phase = math.degrees(cmath.phase(channel["gain"] * cmath.exp(1j * math.radians(channel["phase"])) / at_if))
-        if abs(phase) >= 90:
-            raise MeasureError(f"channel {name}: IF phase term {phase:.1f} deg is out of range")
         admittance = channel["lo_admittance"]
         fitted[name] = {
             "n": n,
             "rf_gain": 10 ** (rf_gain_db / 20),
-            "phase": phase,
+            "phase": float(phase),
+            "phase_slope": float(slope),
+            "phase_curve": float(curve),
+            "phase_residual_deg": phase_residual,
+            "phases_deg": list(terms),
             "glo": max(admittance.real, 0.0),
             "clo": max(admittance.imag / (2 * math.pi * LO_FREQUENCY), 0.0),
             "vdc": channel["if_dc"] * (LOAD_RESISTANCE + path["rout"]) / LOAD_RESISTANCE,
@@ -340,6 +353,11 @@ def characterise(folder, header, netlist, temperature, log=sys.stdout):
             "clo": law["clo"],
             "rf_gain": law["rf_gain"],
             "phase": law["phase"],
+            "phase_slope": law["phase_slope"],
+            "phase_curve": law["phase_curve"],
+            "lo_ref": NOMINAL_AMPLITUDE,
+            "lo_min": min(LO_AMPLITUDES),
+            "lo_max": max(LO_AMPLITUDES),
             "rt": path["rt"],
             "fpole": path["fpole"],
             "vdc": law["vdc"],
@@ -356,8 +374,12 @@ def characterise(folder, header, netlist, temperature, log=sys.stdout):
         print(f"channel {name}: held gain {path['gain']:.4f}, pole {path['fpole'] / 1e6:.1f} MHz "
               f"(residual {path['pole_residual_db']:.3f} dB), rout {path['rout']:.1f} ohm, "
               f"whole-path cubic {path['g3']:.4g} A/V^3 (sweep residual {path['sweep_residual']:.2e})", file=log)
+        phases = ", ".join(f"{phase:.2f}" for phase in law["phases_deg"])
         print(f"channel {name}: gains {gains}; n {law['n']:.3f}, rf_gain {law['rf_gain']:.4f}, "
-              f"residual {law['gain_residual_db']:.3f} dB, phase {law['phase']:.2f} deg", file=log)
+              f"residual {law['gain_residual_db']:.3f} dB", file=log)
+        print(f"channel {name}: phase terms {phases} deg; {law['phase']:.2f} deg at {NOMINAL_AMPLITUDE * 1e3:.0f} mV, "
+              f"{law['phase_slope']:.3f} deg/V, {law['phase_curve']:.3f} deg/V^2, residual {law['phase_residual_deg']:.3f} deg",
+              file=log)
         print(f"channel {name}: " + " ".join(f"{key}={value:.6g}" for key, value in values.items()), file=log)
     return parameters, held, switching
 
@@ -382,7 +404,7 @@ def main():
         setting = spice.environment()
         parameters, _, _ = characterise(setting["folder"], setting["header"], setting["netlist"], setting["temp"],
                                         log=sys.stderr)
-    except (MeasureError, spice.SimulationError) as error:
+    except (MeasureError, RawFileError, spice.SimulationError) as error:
         print(f"characterise: error: {error}", file=sys.stderr)
         return 1
     with open(os.path.join(setting["folder"], "wasiq_core_model.lib"), "w") as handle:

@@ -6,7 +6,7 @@
 module wasiq_core(rfp, rfn, vb, lop, lon, out, vdd, gnd);
     inout rfp, rfn, vb, lop, lon, out, vdd, gnd;
     electrical rfp, rfn, vb, lop, lon, out, vdd, gnd;
-    electrical rf_lag, lo_lag, load;
+    electrical lo_quadrature, load, lo_square;
 
     // input pair
     parameter real g1 = 5e-3 from (0:inf);            // A/V, differential emitter voltage to current
@@ -21,9 +21,14 @@ module wasiq_core(rfp, rfn, vb, lop, lon, out, vdd, gnd);
 
     // channel gain and phase
     parameter real rf_gain = 1 from (0:inf);          // loss of the RF current on its way to the switches
-    parameter real phase = 0 from (-90:90);           // deg, IF phase added by the channel
-    parameter real frf = 5.8e9 from (0:inf);          // Hz, where the phase term is set
-    parameter real flo = 5.76e9 from (0:inf);
+    parameter real phase = 0 from (-90:90);           // deg, IF phase added by the channel at lo_ref
+    parameter real phase_slope = 0;                    // deg/V of LO amplitude
+    parameter real phase_curve = 0;                    // deg/V^2
+    parameter real lo_ref = 0.25 from (0:inf);        // V, LO amplitude of the phase terms
+    parameter real lo_min = 0.1 from (0:inf);         // V, range the phase law was fitted over
+    parameter real lo_max = 0.7 from (0:inf);
+    parameter real tau_envelope = 1e-9 from (0:inf);  // s, LO amplitude detector
+    parameter real flo = 5.76e9 from (0:inf);         // Hz, where the LO quadrature is exact
 
     // load and follower
     parameter real rt = 1e3;                           // ohm, IF volts per ampere of switched current, signed
@@ -33,23 +38,22 @@ module wasiq_core(rfp, rfn, vb, lop, lon, out, vdd, gnd);
     parameter real idd = 0 from [0:inf);              // A, supply current of the core
 
     real vt, v_rf, i_rf, v_lo, switching, i_if;
-    real tau_rf, tau_lo;
+    real amplitude, offset, channel_phase;
 
     analog begin
         vt = `P_K * $temperature / `P_Q;
 
-        // phase term as a first-order all-pass on the LO for a lead, on the RF for a lag
-        tau_lo = 0;
-        tau_rf = 0;
-        if (phase > 0)
-            tau_lo = tan(`M_PI * phase / 360) / (2 * `M_PI * flo);
-        else
-            tau_rf = tan(-`M_PI * phase / 360) / (2 * `M_PI * frf);
+        // LO amplitude from its mean square, held inside the fitted range
+        I(lo_square) <+ V(lo_square) - V(lop, lon) * V(lop, lon) + tau_envelope * ddt(V(lo_square));
+        amplitude = min(sqrt(2 * max(V(lo_square), 0.5 * lo_min * lo_min)), lo_max);
+        offset = amplitude - lo_ref;
+        channel_phase = phase + phase_slope * offset + phase_curve * offset * offset;
 
-        I(rf_lag) <+ V(rf_lag) - V(rfp, rfn) + tau_rf * ddt(V(rf_lag));
-        I(lo_lag) <+ V(lo_lag) - V(lop, lon) + tau_lo * ddt(V(lo_lag));
-        v_rf = 2 * V(rf_lag) - V(rfp, rfn);
-        v_lo = 2 * V(lo_lag) - V(lop, lon);
+        // LO shifted by the phase term, from the LO and its quadrature out of a fixed all-pass
+        I(lo_quadrature) <+ V(lo_quadrature) - V(lop, lon) + ddt(V(lo_quadrature)) / (2 * `M_PI * flo);
+        v_rf = V(rfp, rfn);
+        v_lo = cos(`M_PI * channel_phase / 180) * V(lop, lon)
+               + sin(`M_PI * channel_phase / 180) * (2 * V(lo_quadrature) - V(lop, lon));
 
         // input pair and quad
         i_rf = g1 * v_rf + g3 * v_rf * v_rf * v_rf;
