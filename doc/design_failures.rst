@@ -131,3 +131,29 @@ center-tap decoupling placed on the quad side of the feed resistor, which
 the model, characterised with the LO forced at the pins, cannot follow. The
 quads then oscillate in common mode, the transistor converter loses 5.4 dB
 on the weak channel at tt, and model_gain_agreement fails.
+
+Model phase term fixed at one LO amplitude
+------------------------------------------
+
+The first model held each channel's IF phase term at its value with 250 mV
+of LO at the pins. Its phase error then hardly moved with LO power, and it
+read 0.89 degree at ss_hot, -4 dBm, where the extracted core reads 0.25, and
+0.89 at +1 dBm against 4.57. Each transistor channel's IF phase moves with
+its own LO amplitude, so the two quads' unequal drive is itself a phase
+error. The characterisation now fits the phase term of all five LO runs by a
+parabola in the amplitude (within 0.04 degree at the five corners), and the
+model reads its LO amplitude from a 1 ns mean-square detector. The model's
+phase error at -4 dBm is now within 0.25 degree of the extracted core's at
+every corner.
+
+Voltage-dependent all-pass in the model
+---------------------------------------
+
+The phase term was first a first-order all-pass on the LO whose time
+constant followed the LO amplitude. With the time constant a function of a
+node voltage in front of ddt(), the converter with the model stopped with
+"timestep too small" in its first picosecond at every corner, although a
+lone model instance ran. The all-pass now has a fixed time constant, 90
+degrees at 5.76 GHz, and the phase term mixes the LO with that quadrature
+copy by its cosine and sine, which involves no reactive term that depends
+on a voltage.

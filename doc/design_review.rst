@@ -79,11 +79,12 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
        CI run).
      - Planted fault cb_reference, caught by vce_max. CI. The model bench
        on the faulted circuit (runs/cb_reference_model.md, recorded) moves
-       the model's IIP3 by -3.3 dB at tt (4.0 to 0.7 dBm) and -1.3 dB at
-       ss_hot, and its gain with the transistors' (-1.9 and -2.9 dB), so
-       model_gain_agreement still holds (0.16 and 0.28 dB). The circuit
-       fault that moves a model figure is center_tap_decap, caught by
-       model_gain_agreement. CI.
+       the model's IIP3 by -3.2 dB at tt (4.0 to 0.8 dBm) and its gain with
+       the transistors' (-1.8 dB on I), so model_gain_agreement still holds
+       (0.18 dB). At ss_hot the faulted core's IF phase moves by 44 degrees
+       over the LO range, the model's phase law cannot follow it, and the
+       model bench stops. The circuit fault that moves a model figure is
+       center_tap_decap, caught by model_gain_agreement. CI.
    * - R7
      - The CPU budget left out the faults and the model's two-tone run, so
        CI would land near 30 to 35 minutes.

@@ -8,7 +8,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import time
 
@@ -49,22 +48,6 @@ SOURCE_TOLERANCE_DB = 0.05
 GROWTH_EXPECTED = 2.0
 
 
-def core_view(netlist):
-    """The comment above iq_core in the cell netlist, failing unless it is the extracted core."""
-    with open(netlist) as handle:
-        lines = handle.read().splitlines()
-    for previous, line in zip([""] + lines, lines):
-        if line.lower().startswith(".subckt iq_core "):
-            if "extracted" not in previous:
-                raise MeasureError(f"iq_core in {netlist} is not the extracted core ({previous or 'no comment'})")
-            return previous.lstrip("* ")
-    raise MeasureError(f"no iq_core in {netlist}")
-
-
-def tag(value):
-    return f"{value:g}".replace("-", "m").replace(".", "p")
-
-
 def substitute(pattern, replacement, text):
     changed, count = re.subn(pattern, lambda _: replacement, text, flags=re.M)
     if count != 1:
@@ -98,7 +81,7 @@ def outputs(plot):
 
 
 def blocker_run(folder, header, netlist, prf):
-    name = "quiet" if prf is None else f"blockers_{tag(prf)}"
+    name = "quiet" if prf is None else f"blockers_{record.tag(prf)}"
     plot = bench.run_conv(folder, name, blocker_body(prf), header, netlist)
     found = {"run": name, "outputs": outputs(plot)}
     if prf is not None:
@@ -114,7 +97,7 @@ def blocker_run(folder, header, netlist, prf):
 def corner():
     setting = spice.environment()
     folder, header, netlist = setting["folder"], setting["header"], setting["netlist"]
-    result = {"folder": os.path.relpath(folder, ROOT), "view": core_view(netlist)}
+    result = {"folder": os.path.relpath(folder, ROOT), "view": record.core_view(netlist)}
 
     plot = bench.run_conv(folder, "conv", bench.conv_body(False, plo=PLO, lo_skew_db=LO_SKEW_DB, prf=CONV_DBM),
                           header, netlist)
@@ -128,16 +111,6 @@ def corner():
 
 
 # record text
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                          check=True).stdout.strip()
-    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
-                            check=True).stdout.splitlines()
-    if not status:
-        return f"commit {head}, with a clean tree"
-    paths = sorted({line[3:].split("/")[0] + ("/" if "/" in line[3:] else "") for line in status})
-    return f"commit {head}, with uncommitted changes in {', '.join(paths)}"
 
 
 def referred_dbm(amplitude, gain_db):
@@ -222,7 +195,7 @@ def main():
     if sys.argv[1:]:
         raise SystemExit(__doc__)
 
-    made = commit()
+    made = record.commit()
     began = time.monotonic()
     found = record.run_corners(NAME, "python3 runs/blockers.py corner", CORNERS, jobs=2, minutes=MINUTES)
     minutes = (time.monotonic() - began) / 60

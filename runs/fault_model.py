@@ -48,11 +48,15 @@ def model_figures(project, corner):
     line = next((line for line in done.stdout.splitlines() if line.startswith(f"model {corner}:")), None)
     if line is None:
         sys.stderr.write(done.stdout[-3000:] + done.stderr[-3000:])
-        raise SystemExit(f"the model bench printed no figures in {project} at {corner}")
+        raise SystemExit(f"the model bench printed nothing in {project} at {corner}")
     values = dict(re.findall(r"(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)", line.split(":", 1)[1]))
     missing = [name for name in FIGURES if name not in values]
     if missing:
-        raise SystemExit(f"the model bench in {project} at {corner} did not print {', '.join(missing)}")
+        # a bench that stops is a result too, and its reason goes into the record
+        reason = re.search(r"model bench: error: ([^;]*)", line)
+        if reason is None:
+            raise SystemExit(f"the model bench in {project} at {corner} did not print {', '.join(missing)}")
+        return reason.group(1).strip()
     return {name: float(values[name]) for name in FIGURES}
 
 
@@ -82,10 +86,19 @@ def main():
           f"model characterised on each circuit's own extracted core, and the transistor gains from the extracted core.\n")
     print("| Corner | Figure | Circuit as it is | With the fault | Change |")
     print("|---|---|---|---|---|")
+    stopped = []
     for corner, (nominal, faulted) in results.items():
+        if isinstance(nominal, str):
+            raise SystemExit(f"the model bench stopped on the project itself at {corner}: {nominal}")
+        if isinstance(faulted, str):
+            stopped.append((corner, faulted))
+            continue
         for figure in FIGURES:
             print(f"| {corner} | {figure} | {nominal[figure]:.3f} | {faulted[figure]:.3f} | "
                   f"{faulted[figure] - nominal[figure]:+.3f} |")
+    for corner, reason in stopped:
+        print(f"\nAt {corner} the model bench stopped on the faulted circuit, so its rows there fail for want of a "
+              f"model: {reason}.")
 
 
 if __name__ == "__main__":

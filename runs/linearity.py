@@ -7,7 +7,6 @@ Inside signoff, at one corner: python3 runs/linearity.py corner
 import math
 import os
 import pathlib
-import subprocess
 import sys
 import time
 
@@ -37,6 +36,7 @@ MODEL_RESOLUTION_DB = 0.1
 MODEL_RUNS = 24
 MODEL_STEP_DB = 3
 TRANSISTOR_RUNS = 8
+TRANSISTOR_RETRY_BELOW_DB = (35, 27)
 TRANSISTOR_STEP_DB = 1
 # a pure cubic compresses by 1 dB this far below its intercept
 CUBIC_P1DB_BELOW_DB = 9.6
@@ -46,25 +46,9 @@ def lo_label(plo):
     return f"{plo:+d}" if plo else "0"
 
 
-def tag(value):
-    return f"{value:g}".replace("-", "m").replace(".", "p")
-
-
-def core_view(netlist):
-    """The comment above iq_core in the cell netlist, failing unless it is the extracted core."""
-    with open(netlist) as handle:
-        lines = handle.read().splitlines()
-    for previous, line in zip([""] + lines, lines):
-        if line.lower().startswith(".subckt iq_core "):
-            if "extracted" not in previous:
-                raise MeasureError(f"iq_core in {netlist} is not the extracted core ({previous or 'no comment'})")
-            return previous.lstrip("* ")
-    raise MeasureError(f"no iq_core in {netlist}")
-
-
 def converter(folder, header, netlist, model, plo, prf, two_tone=False):
     view = "model" if model else "transistor"
-    name = f"{view}_lo_{tag(plo)}_rf_{tag(prf)}" + ("_two_tone" if two_tone else "")
+    name = f"{view}_lo_{record.tag(plo)}_rf_{record.tag(prf)}" + ("_two_tone" if two_tone else "")
     body = bench.conv_body(model, plo=plo, lo_skew_db=LO_SKEW_DB, prf=prf, two_tone=two_tone)
     return name, bench.run_conv(folder, name, body, header, netlist)
 
@@ -83,10 +67,10 @@ def two_tone_levels(runs):
     return figures, tones
 
 
-def intercept(folder, header, netlist, model, plo, estimate):
-    """Two-tone IIP3 at the two levels that the model bench picks below the cubic's estimate."""
+def intercept(folder, header, netlist, model, plo, estimate, offsets=bench.TWO_TONE_BELOW_DB):
+    """Two-tone IIP3 at two levels below the cubic's estimate, by default those that the model bench picks."""
     runs, names, prfs = [], [], []
-    for below in bench.TWO_TONE_BELOW_DB:
+    for below in offsets:
         prf = round(estimate - below, 1)
         name, plot = converter(folder, header, netlist, model, plo, prf, two_tone=True)
         runs.append((plot.scale, vector(plot, "v(rf_open)"), {channel: vector(plot, f"v(if_{channel})")
@@ -161,7 +145,7 @@ def small_signal(folder, header, netlist, model, plo):
 def corner():
     setting = spice.environment()
     folder, header, netlist = setting["folder"], setting["header"], setting["netlist"]
-    view = core_view(netlist)
+    view = record.core_view(netlist)
     parameters, _, _ = characterise.characterise(folder, header, netlist, setting["temp"])
     with open(pathlib.Path(folder) / "wasiq_core_model.lib", "w") as handle:
         handle.write(characterise.model_library(parameters))
@@ -189,9 +173,18 @@ def corner():
     model = result["model"][str(TRANSISTOR_LO)]
     name, _, reference = small_signal(folder, header, netlist, False, TRANSISTOR_LO)
     start = round(min(model["p1db"][channel]["point"] for channel in CHANNELS), 1)
+    # Where products above the third order already show at the bench's levels, the
+    # slope check fails, and the pair is tried again 10 dB lower.
+    attempts, iip3 = [], None
+    for offsets in (bench.TWO_TONE_BELOW_DB, TRANSISTOR_RETRY_BELOW_DB):
+        try:
+            iip3 = intercept(folder, header, netlist, False, TRANSISTOR_LO, model["estimate_dbm"], offsets)
+            break
+        except MeasureError as error:
+            attempts.append({"levels_dbm": [round(model["estimate_dbm"] - below, 1) for below in offsets],
+                             "error": str(error)})
     result["transistor"] = {
-        "small_signal_run": name, "gain_db": reference,
-        "iip3": intercept(folder, header, netlist, False, TRANSISTOR_LO, model["estimate_dbm"]),
+        "small_signal_run": name, "gain_db": reference, "iip3": iip3, "iip3_failed": attempts,
         "p1db": compression(folder, header, netlist, False, TRANSISTOR_LO, reference, start, TRANSISTOR_STEP_DB,
                             MODEL_RESOLUTION_DB, TRANSISTOR_RUNS),
     }
@@ -200,16 +193,6 @@ def corner():
 
 
 # record text
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                          check=True).stdout.strip()
-    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
-                            check=True).stdout.splitlines()
-    if not status:
-        return f"commit {head}, with a clean tree"
-    paths = sorted({line[3:].split("/")[0] + ("/" if "/" in line[3:] else "") for line in status})
-    return f"commit {head}, with uncommitted changes in {', '.join(paths)}"
 
 
 def slopes(figures):
@@ -225,7 +208,8 @@ def iip3_table(found):
           "| IM3 growth, dB/dB | Fundamental growth, dB/dB |")
     print("|---|---|---|---|---|---|---|---|---|")
     rows = [(plo, "model", found["model"][str(plo)]["iip3"]) for plo in LO_LEVELS]
-    rows.insert(LO_LEVELS.index(TRANSISTOR_LO) + 1, (TRANSISTOR_LO, "extracted core", found["transistor"]["iip3"]))
+    if found["transistor"]["iip3"] is not None:
+        rows.insert(LO_LEVELS.index(TRANSISTOR_LO) + 1, (TRANSISTOR_LO, "extracted core", found["transistor"]["iip3"]))
     for plo, view, figures in rows:
         levels = " and ".join(f"{level:g}" for level in figures["levels_dbm"])
         print(f"| {lo_label(plo)} | {view} | {figures['iip3_i_dbm']:.2f} | {figures['iip3_q_dbm']:.2f} | "
@@ -275,16 +259,22 @@ def corner_section(corner, found):
     print(f"\nOver the LO range the model's IIP3 moves by {max(values) - min(values):.2f} dB. Its least is "
           f"{min(values):.2f} dBm at {lo_label(worst)} dBm LO, which leaves a margin of "
           f"{min(values) - IIP3_LIMIT_DBM:.1f} dB to the specification's limit of at least {IIP3_LIMIT_DBM} dBm, "
-          f"held on the model. At {TRANSISTOR_LO} dBm LO the extracted core reads "
-          f"{transistor['iip3']['iip3_dbm']:.2f} dBm, "
-          f"{transistor['iip3']['iip3_dbm'] - at_transistor:+.2f} dB from the model. The extracted two-tone runs are "
-          f"{' and '.join(transistor['iip3']['runs'])}, and their tones, fitted over 30 to 130 ns, are:\n")
-    tone_table(transistor["iip3"])
-    steepest = transistor["iip3"]["im3_slope_max"]
-    if abs(steepest - 3) > 0.1:
-        print(f"\nThe extracted IM3 grows by up to {steepest:.2f} dB/dB between the two levels, against 3 dB/dB for "
-              "a pure cubic, so products above third order already show at the upper level. The intercept is taken "
-              "at the lower level.")
+          "held on the model.")
+    for attempt in transistor["iip3_failed"]:
+        levels = " and ".join(f"{level:g}" for level in attempt["levels_dbm"])
+        print(f"\nThe extracted two-tone pair at {levels} dBm per tone failed: {attempt['error']}.")
+    if transistor["iip3"] is None:
+        print("\nNo extracted IIP3 was measured at this corner.")
+    else:
+        print(f"\nAt {TRANSISTOR_LO} dBm LO the extracted core reads {transistor['iip3']['iip3_dbm']:.2f} dBm, "
+              f"{transistor['iip3']['iip3_dbm'] - at_transistor:+.2f} dB from the model. The extracted two-tone runs "
+              f"are {' and '.join(transistor['iip3']['runs'])}, and their tones, fitted over 30 to 130 ns, are:\n")
+        tone_table(transistor["iip3"])
+        steepest = transistor["iip3"]["im3_slope_max"]
+        if abs(steepest - 3) > 0.1:
+            print(f"\nThe extracted IM3 grows by up to {steepest:.2f} dB/dB between the two levels, against 3 dB/dB "
+                  "for a pure cubic, so products above third order already show at the upper level. The intercept is "
+                  "taken at the lower level.")
 
     print("\n### Input 1 dB compression\n")
     p1db_table(found)
@@ -319,7 +309,7 @@ def main():
     if sys.argv[1:]:
         raise SystemExit(__doc__)
 
-    made = commit()
+    made = record.commit()
     began = time.monotonic()
     found = record.run_corners(NAME, "python3 runs/linearity.py corner", CORNERS, jobs=2, minutes=MINUTES)
     minutes = (time.monotonic() - began) / 60
@@ -337,7 +327,7 @@ def main():
           "model conv run at -40 dBm gives the intercept that the model's cubic predicts, and two-tone runs at "
           "5.800 and 5.810 GHz, 25 and 17 dB below that estimate, give the intercept of each channel on its worse "
           "side, as the model bench measures it. The extracted point at -4 dBm LO uses the two levels that the "
-          "model picked there. The compression point of each channel is where its gain falls 1 dB below its own "
+          "model picked there, and a pair 10 dB lower where those fail the slope check. The compression point of each channel is where its gain falls 1 dB below its own "
           "gain at -40 dBm, found by bisection on RF power with single-tone conv runs. The model's search starts "
           f"{CUBIC_P1DB_BELOW_DB:g} dB below the cubic's estimate and closes to 0.1 dB. The extracted search starts "
           f"at the lower of the model's two points, steps by {TRANSISTOR_STEP_DB} dB until it brackets both channels "

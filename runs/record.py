@@ -11,6 +11,8 @@ import pathlib
 import re
 import subprocess
 
+from measure.common import MeasureError
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 KEPT = ("[library]", "[[cell]]", "[models]", "[spice]")
@@ -63,3 +65,32 @@ def run_corners(name, command, corners=CORNERS, jobs=5, minutes=60):
 def write_result(folder, result):
     with open(pathlib.Path(folder) / "result.json", "w") as handle:
         json.dump(result, handle, indent=1)
+
+
+def commit():
+    """The commit a record ran on, and the top folders with uncommitted changes."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                          check=True).stdout.strip()
+    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
+                            check=True).stdout.splitlines()
+    if not status:
+        return f"commit {head}, with a clean tree"
+    paths = sorted({line[3:].split("/")[0] + ("/" if "/" in line[3:] else "") for line in status})
+    return f"commit {head}, with uncommitted changes in {', '.join(paths)}"
+
+
+def core_view(netlist):
+    """The comment above iq_core in the cell netlist, failing unless it is the extracted core."""
+    with open(netlist) as handle:
+        lines = handle.read().splitlines()
+    for previous, line in zip([""] + lines, lines):
+        if line.lower().startswith(".subckt iq_core "):
+            if "extracted" not in previous:
+                raise MeasureError(f"iq_core in {netlist} is not the extracted core ({previous or 'no comment'})")
+            return previous.lstrip("* ")
+    raise MeasureError(f"no iq_core in {netlist}")
+
+
+def tag(value):
+    """A number as it can stand in a run name, -14.4 as m14p4."""
+    return f"{value:g}".replace("-", "m").replace(".", "p")

@@ -15,27 +15,29 @@ A passive LO quadrature generator can deliver up to 3 dB more loss to one quad t
 
 ## Results
 
-iq_core, which holds both mixer cores, is drawn by layout/iq_core.py and simulated from its extracted netlist (capacitance only). bias stays a schematic, and the passives are models, so signoff labels every converter row "on the schematic". The extracted figures come from the `signoff run signoff/wasiq.toml` of the last CI run (`make check` in a fresh clone), whose verdict was SIGNOFF OPEN: every locked row that has a bench is met at the five corners, the three planted faults are caught, and only the model rows are open. The schematic column is from `signoff sim` of every bench at the five corners on commit c72a407 (through a scratch copy of the configuration, not kept), the repaired circuit before it was drawn, with estimated wire loads and the 2 ps step of that commit.
+The datasheet, doc/datasheet.rst, holds every figure below with the run behind it, the model, the records made outside CI, and the port from the 0.35 um SiGe original.
 
-| Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Worst at |
-|---|---|---|---|---|---|
-| Conversion gain of each channel, -4 dBm LO | at least 3 dB | 10.84 dB | 11.83 dB | 10.81 dB | ff_hot, +3 dB skew |
-| I/Q gain difference, LO -7 to +1 dBm, 3 dB skew either way | at most 1 dB | 0.57 dB | 0.34 dB | 0.56 dB | ss_hot, -7 dBm, +3 dB skew |
-| I/Q gain difference, 10 mismatch samples at tt | at most 1 dB | not run | | 0.52 dB | -7 dBm, +3 dB skew, sample 6 |
-| I/Q gain difference, 10 mismatch samples at ss_hot (own row) | at most 1 dB | not run | | 0.77 dB | -7 dBm, +3 dB skew, sample 6 |
-| I/Q gain difference, stretch | at most 0.5 dB | 0.57 dB (missed) | 0.34 dB | 0.56 dB (missed) | ss_hot, -7 dBm |
-| I/Q phase error, -4 dBm LO | at most 3 deg | 0.68 deg | 0.16 deg | 0.61 deg | ff_hot, +3 dB skew |
-| I/Q phase error, 10 mismatch samples at ss_hot (own row) | at most 3 deg | not run | | 1.01 deg | -3 dB skew, sample 8 |
-| Largest HBT collector-emitter voltage | at most 1.5 V | 1.18 V | 1.02 V | 1.17 V | ff_hot, +1 dBm |
-| RF input S11, 5.6 to 5.9 GHz | at most -7 dB | -14.1 dB | -17.7 dB | -13.4 dB | ff_cold |
-| IF -3 dB bandwidth | at least 100 MHz | 404 MHz | 525 MHz | 416 MHz | ss_hot |
-| IF path peaking up to 20 GHz | at most 1 dB | 0.07 dB | 0.05 dB | 0.07 dB | ff_cold |
-| Total power at 2.5 V, 27 C, with iref | at most 16 mW | 11.4 mW | 11.4 mW | | tt only |
-| DSB noise figure, estimate from .noise (stretch) | at most 18 dB | 17.2 dB | 15.5 dB | 16.9 dB | ss_hot |
-| LO common mode apart from LO products (own row) | at most 20 mV | 1.4 mV | 2.5 mV | 3.3 mV | ff_cold, +1 dBm |
-| LO transformer primary reflection (own row) | at most 0.15 | 0.140 | 0.028 | 0.140 | ss_hot |
-| Model gain against the transistors | at most 1 dB | not built | | | |
-| IIP3 (model) | at least -20 dBm | not built | | | |
+iq_core, which holds both mixer cores, is drawn by layout/iq_core.py and simulated from its extracted netlist (capacitance only). bias stays a schematic, and the passives are models, so signoff labels every converter row "on the schematic". The extracted and model figures come from the `signoff run signoff/wasiq.toml` of the last CI run (`make check` in a fresh clone), whose verdict was SIGNOFF PASS: every locked and own row is met at the five corners, and the four planted faults are caught. The schematic column is from `signoff sim` of every bench at the five corners on commit c72a407 (through a scratch copy of the configuration, not kept), the repaired circuit before it was drawn, with estimated wire loads and the 2 ps step of that commit. The model column is the Verilog-A model characterised on the extracted core at each corner, at -4 dBm LO with the 3 dB loss on the I port.
+
+| Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Model, worst | Worst at |
+|---|---|---|---|---|---|---|
+| Conversion gain of each channel, -4 dBm LO | at least 3 dB | 10.84 dB | 11.83 dB | 10.81 dB | 10.83 dB | ff_hot, +3 dB skew |
+| I/Q gain difference, LO -7 to +1 dBm, 3 dB skew either way | at most 1 dB | 0.57 dB | 0.34 dB | 0.56 dB | | ss_hot, -7 dBm, +3 dB skew |
+| I/Q gain difference, 10 mismatch samples at tt | at most 1 dB | not run | | 0.52 dB | | -7 dBm, +3 dB skew, sample 6 |
+| I/Q gain difference, 10 mismatch samples at ss_hot (own row) | at most 1 dB | not run | | 0.77 dB | | -7 dBm, +3 dB skew, sample 6 |
+| I/Q gain difference, stretch | at most 0.5 dB | 0.57 dB (missed) | 0.34 dB | 0.56 dB (missed) | | ss_hot, -7 dBm |
+| I/Q phase error, -4 dBm LO | at most 3 deg | 0.68 deg | 0.16 deg | 0.61 deg | 0.90 deg | ff_hot, +3 dB skew (model: ss_cold) |
+| I/Q phase error, 10 mismatch samples at ss_hot (own row) | at most 3 deg | not run | | 1.01 deg | | -3 dB skew, sample 8 |
+| Largest HBT collector-emitter voltage | at most 1.5 V | 1.18 V | 1.02 V | 1.17 V | | ff_hot, +1 dBm |
+| RF input S11, 5.6 to 5.9 GHz | at most -7 dB | -14.1 dB | -17.7 dB | -13.4 dB | | ff_cold |
+| IF -3 dB bandwidth | at least 100 MHz | 404 MHz | 525 MHz | 416 MHz | | ss_hot |
+| IF path peaking up to 20 GHz | at most 1 dB | 0.07 dB | 0.05 dB | 0.07 dB | | ff_cold |
+| Total power at 2.5 V, 27 C, with iref | at most 16 mW | 11.4 mW | 11.4 mW | | | tt only |
+| DSB noise figure, estimate from .noise (stretch) | at most 18 dB | 17.2 dB | 15.5 dB | 16.9 dB | | ss_hot |
+| LO common mode apart from LO products (own row) | at most 20 mV | 1.4 mV | 2.5 mV | 3.3 mV | | ff_cold, +1 dBm |
+| LO transformer primary reflection (own row) | at most 0.15 | 0.140 | 0.028 | 0.140 | | ss_hot |
+| Model gain against the transistors | at most 1 dB | | | | 0.10 dB (0.09 at tt) | ss_hot |
+| IIP3 (model) | at least -20 dBm | | | | 0.78 dBm (3.99 at tt) | ss_cold |
 
 The drawn core is 124.6 um wide and 117.1 um tall, 14,593 um2. It passes DRC and LVS, and `signoff run signoff/iq_core.toml` ends SIGNOFF PASS with its own row, the IF bandwidth of the extracted core alone, met at every corner (416 MHz worst, ss_hot).
 
@@ -54,12 +56,17 @@ Records made outside CI, each named in its file:
 - runs/mismatch_30_tt.md and runs/mismatch_30_ss_hot.md: 30 samples at -7 dBm with the loss on the I port. The I/Q gain sigma is 0.10 dB at tt and 0.11 dB at ss_hot, with worst samples of 0.52 and 0.77 dB.
 - runs/lo_law.md: each channel's gain and IF phase against its own LO amplitude at ss_hot and ss_cold, before and after the repair, and the one-variable runs that found its cause.
 - runs/conv_timestep.md: the conv time step at tt and ss_hot.
+- runs/lo_sweep.md (model, with extracted points at -10 dBm): gain, I/Q gain difference and phase error from -10 to +4 dBm at every corner. The gain difference stays within 1 dB over the whole sweep except below -9.0 dBm at ss_hot and -9.2 dBm at ff_hot, and the model reads it 0.03 to 0.10 dB above the extracted core.
+- runs/ism_band.md (model, with extracted points at 5.835 GHz): LO from 5.685 to 5.835 GHz with RF 40 MHz above. The worst gain difference over -7 to +1 dBm is 0.67 dB and the worst phase error at -4 dBm 1.05 degrees.
+- runs/linearity.md (model, with extracted points at -4 dBm): IIP3 and input 1 dB compression against LO power at tt and ss_cold.
+- runs/blockers.md (extracted): two blockers at 5.82 and 5.86 GHz beat onto both IF outputs in common mode, for an IIP2 of +22.1 dBm at tt and +14.9 dBm at ff_hot.
+- runs/cb_reference_model.md: the model bench on a copy with the CB reference fault applied.
 
-The I/Q phase error at +1 dBm LO with 3 dB of skew reaches 4.6 degrees at ss_hot on the extracted core (14 before the repair). Each channel's IF phase still moves with its own LO amplitude, by about 8 degrees from 180 to 670 mV at ss_hot, so unequal drive shows up as phase error at the top of the LO range. The specification holds phase only at -4 dBm, where it is met, but a receiver that calibrates I/Q phase at one LO level should know about it.
+The I/Q phase error at +1 dBm LO with 3 dB of skew reaches 4.6 degrees at ss_hot on the extracted core (14 before the repair). Each channel's IF phase still moves with its own LO amplitude, by about 8 degrees from 180 to 670 mV at ss_hot, so unequal drive shows up as phase error at the top of the LO range. The specification holds phase only at -4 dBm, where it is met, but a receiver that calibrates I/Q phase at one LO level should know about it. The model follows this law by a parabola in the LO amplitude and reads low at the top of the range (2.7 degrees at ss_hot, +1 dBm).
 
-The two plots below are made by `make plots` (doc/plots/make_plots.py) from the run folders of the last CI run. The first shows the flat-gain window: the I channel, with 3 dB less LO, catches up with Q as the LO rises, and the gap stays under 0.57 dB at every corner. The second is the IF response of the ifbw bench at each corner on the extracted core.
+The plots below are made by `make plots` (doc/plots/make_plots.py) from the run folders of the last CI run and of runs/lo_sweep.md. The first shows the flat-gain window on the model: the I channel, with 3 dB less LO, catches up with Q as the LO rises, with the extracted core at -10 dBm as markers. The second is the IF response of the ifbw bench at each corner on the extracted core.
 
-![Conversion gain against LO power](doc/plots/conv_gain.png)
+![Gain and I/Q gain difference against LO power](doc/plots/gain_vs_lo.png)
 
 ![IF response](doc/plots/if_response.png)
 
@@ -88,8 +95,9 @@ The phase order matters to the receiver that follows. With if_q inverted, the im
 | rf_balun | ip/rf_balun.sp | model: lumped Marchand balun, Q = 12, cap_cmim |
 | lo_coupler | ip/lo_coupler.sp | model: lumped quarter-wave coupler, Q = 12, rppd termination, loss pads |
 | lo_transformer | ip/lo_transformer.sp | model: 2:3 center-tapped transformer, k = 0.75, Q = 12, tuned and loaded |
+| wasiq_core (model) | model/wasiq_core.va, model/characterise.py | Verilog-A model of one mixer core, characterised on the drawn core at each corner |
 
-The benches are plain ngspice decks in benches/. conv, s11, ifbw, ifloop and noise carry the locked rows. balun, coupler and lo_match are small AC checks of the passive models, and lo_match carries the project's own row on the transformer primary's reflection (at most 0.15). lo_law drives each quad from its own fixed source through its transformer and prints each channel's gain and IF phase, for the records in runs/. The Python measurements that run after each deck are in measure/, with their tests in tests/.
+The benches are plain ngspice decks in benches/. conv, s11, ifbw, ifloop and noise carry the locked rows, and the model bench (model/bench.py, a command that signoff runs at every corner) carries the two model rows. balun, coupler and lo_match are small AC checks of the passive models, and lo_match carries the project's own row on the transformer primary's reflection (at most 0.15). lo_law drives each quad from its own fixed source through its transformer and prints each channel's gain and IF phase, for the records in runs/. The Python measurements that run after each deck are in measure/, with their tests in tests/.
 
 The layout puts the CB units of both cores in one two-column array on the axis, each row holding an I and a Q unit and alternating sides, so both channels share the array's centroid. Each quad sits just beside the array with its emitter row facing its channel's emitter buses, because the capacitance on those nodes turns LO amplitude into IF phase (runs/lo_law.md); they extract at about 12.5 fF each. The PMOS mirror is one interdigitated device with dummy fingers, Rf has dummy stripes, and the Q side is the mirror image of the I side. Every port is labelled on metal in the top cell.
 
@@ -100,16 +108,17 @@ Two commands cover the work:
     make sim      # every bench at the typical corner, with the rows it meets or misses
     make check    # build, pytest, signoff run on every configuration in signoff/, pending list
 
-`make layout` draws iq_core into build/gds/iq_core.gds (the build does it first), `make crossings` and `make records` remake the records in runs/ (each takes several minutes and runs outside CI), `make passives` runs the AC checks of the passive models at typical, and `make plots` redraws the plots (it needs matplotlib, which CI does not install). `python3 doc/plots/layout_png.py` redraws the picture of the layout with KLayout.
+`make layout` draws iq_core into build/gds/iq_core.gds and `make model` compiles the model with OpenVAF into build/model/wasiq_core.osdi (the build does both first). `make crossings`, `make records`, `make lo-sweep`, `make ism-band`, `make linearity`, `make blockers` and `make fault-model` remake the records in runs/ (each takes 5 to 30 minutes and runs outside CI), `make passives` runs the AC checks of the passive models at typical, and `make plots` redraws the plots (it needs matplotlib, which CI does not install). `python3 doc/plots/layout_png.py` redraws the picture of the layout with KLayout.
 
-`signoff` is a required tool. It runs the benches at every corner of the locked limits, with mismatch samples where a row asks for them, and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make check` prints. CI runs `.ci/run`, which installs pytest and numpy, checks that signoff, ngspice, make and klayout are there, and then calls `make check`.
+`signoff` is a required tool. It runs the benches at every corner of the locked limits, with mismatch samples where a row asks for them, and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make check` prints. CI runs `.ci/run`, which installs pytest and numpy, checks that signoff, ngspice, make, klayout and openvaf are there, and then calls `make check`.
 
 `make build` draws the core and checks that benches/hbt_nodes.inc, the save list of every HBT's collector and emitter that the conv bench writes, is current. It is generated by `python3 -m measure.hbt_nodes` from the netlists, and names each node of the drawn core both as in the schematic and as in its extracted netlist.
 
 ## What has not been done
 
-- The Verilog-A model, its model bench and the rows that it carries (model gain agreement and IIP3).
-- The planted circuit fault that moves a figure of the model, and the model's share of the CB reference fault. Two circuit faults (if_pole_cap, cb_reference) and the layout fault (q_lo_pins) are planted and caught.
-- The datasheet and its porting section.
+- The stretch I/Q gain difference (at most 0.5 dB) is missed: 0.56 dB at ss_hot, -7 dBm, with the loss on the I port. It gates nothing.
+- bias, the balun, the coupled line and the transformers are not drawn. The specification asks for the mixer cores to be drawn, and leaves the passives as later work.
+- Mismatch was not run at the crossings of the ranges, only at tt and ss_hot.
+- The model has no even-order term, no common mode at the LO pins and no noise, so blockers (IIP2), the quads' common-mode stability and the noise figure come from the transistors only.
 
-Each of these stands in signoff/pending. The design review and its status are in doc/design_review.rst, and design failures with their fixes in doc/design_failures.rst.
+signoff/pending holds only the stretch row's miss, which CI prints. The design review and its status are in doc/design_review.rst, and design failures with their fixes in doc/design_failures.rst.
