@@ -224,16 +224,16 @@ I port.
      - >= 3 dB
      - not kept
      - 11.83 dB
-     - MODELFIG
+     - 11.85 dB
      - tt
-     - conv, c72a407 and CI
+     - conv and model, c72a407 and CI
    * - gain: gain of each channel, -4 dBm LO
      - >= 3 dB
      - 10.84 dB
      - 10.81 dB (11.83)
-     - MODELFIG
+     - 10.82 dB (11.85)
      - ff_hot, +3 dB skew
-     - conv, c72a407 and CI
+     - conv and model, c72a407 and CI
    * - iq_gain_diff: I/Q gain difference, LO -7 to +1 dBm, 3 dB skew either
        way
      - <= 1 dB
@@ -260,10 +260,10 @@ I port.
    * - iq_phase: I/Q phase error, -4 dBm LO
      - <= 3 deg
      - 0.68 deg
-     - 0.61 deg (0.16)
-     - n/a
-     - ff_hot, +3 dB skew
-     - conv, c72a407 and CI
+     - 0.61 deg (0.15)
+     - 0.69 deg (0.00)
+     - ff_hot, +3 dB skew (model: ss_cold)
+     - conv and model, c72a407 and CI
    * - vce_max: largest HBT collector-emitter voltage, LO -7 to +1 dBm
      - <= 1.5 V
      - 1.18 V
@@ -302,16 +302,16 @@ I port.
    * - model_gain_agreement: model gain against the transistors, -4 dBm LO
      - <= 1 dB
      - n/a
-     - MODELFIG
-     - MODELFIG
-     - MODELFIG
+     - n/a
+     - 0.09 dB (0.08)
+     - ff_hot
      - model, CI
    * - iip3: input third-order intercept (model)
      - >= -20 dBm
      - n/a
-     - MODELFIG
-     - MODELFIG
-     - MODELFIG
+     - 1.45 dBm at ss_cold, 5.14 dBm at tt (runs/linearity.md)
+     - 0.85 dBm (3.98)
+     - ss_cold
      - model, CI
    * - nf_dsb: DSB noise figure, estimate from .noise (stretch)
      - <= 18 dB
@@ -344,7 +344,7 @@ I port.
        at ss_hot, -7 dBm
      - <= 1 dB
      - not run
-     - 0.77 dB
+     - 0.76 dB
      - n/a
      - ss_hot, +3 dB skew, sample 6
      - conv, CI
@@ -352,7 +352,7 @@ I port.
        ss_hot, -4 dBm
      - <= 3 deg
      - not run
-     - 1.01 deg
+     - 1.02 deg
      - n/a
      - ss_hot, -3 dB skew, sample 8
      - conv, CI
@@ -510,10 +510,11 @@ driven differentially from ideal sources that also return the CB current.
      - The same runs at 250 mV, the pin amplitude near -4 dBm LO.
 
 The fitted values at tt, from the last CI run, are g1 = 10.6 mA/V,
-g3 = -0.037 A/V^3, n = 1.48 (I) and 1.49 (Q), rf_gain = 0.98, phase =
--4.4 degrees, rt = 517 ohm, fpole = 520 MHz, vdc = 0.694 V, rout = 94 ohm,
-gin = 10.5 mS with cin = 12 fF per emitter pin, and clo = 15 fF across the
-LO pins. n is 1.36 at ff_hot and 1.70 at ss_cold.
+g3 = -0.037 A/V^3, n = 1.48 (I and Q), rf_gain = 0.98, a phase term of
+-4.4 degrees at 250 mV that bends by -10.6 degrees/V^2 about it, rt =
+517 ohm, fpole = 520 MHz, vdc = 0.694 V, rout = 94 ohm, gin = 10.5 mS with
+cin = 12 fF per emitter pin, and clo = 15 fF across the LO pins. n is 1.35 at
+ff_hot and 1.69 at ss_cold.
 
 The model bench (``model`` in signoff/wasiq.toml) runs the characterisation
 at every corner, then the converter with the model in place of both mixer
@@ -537,45 +538,43 @@ IM3 grows by 2.5 to 3.5 dB per dB (it reads 2.98 to 3.03).
      - Phase error, model / transistors
      - n (I)
    * - tt
-     - 11.86 / 11.83 dB
-     - 12.06 / 11.97 dB
-     - 0.09 dB
-     - 3.99 dBm
-     - 0.13 / 0.16 deg
+     - 11.85 / 11.83 dB
+     - 12.05 / 11.97 dB
+     - 0.08 dB
+     - 3.98 dBm
+     - 0.00 / 0.15 deg
      - 1.48
    * - ss_cold
-     - 12.48 / 12.47 dB
-     - 12.64 / 12.58 dB
-     - 0.06 dB
-     - 0.78 dBm
-     - 0.90 / 0.46 deg
-     - 1.70
+     - 12.47 / 12.48 dB
+     - 12.62 / 12.58 dB
+     - 0.05 dB
+     - 0.85 dBm
+     - 0.69 / 0.48 deg
+     - 1.69
    * - ss_hot
-     - 11.40 / 11.40 dB
-     - 11.73 / 11.62 dB
-     - 0.10 dB
-     - 2.47 dBm
-     - 0.89 / 0.25 deg
-     - 1.44
+     - 11.38 / 11.40 dB
+     - 11.70 / 11.62 dB
+     - 0.08 dB
+     - 2.48 dBm
+     - 0.17 / 0.24 deg
+     - 1.43
    * - ff_cold
-     - 11.86 / 11.82 dB
-     - 11.99 / 11.92 dB
-     - 0.07 dB
-     - 5.00 dBm
-     - 0.48 / 0.55 deg
-     - 1.47
+     - 11.85 / 11.82 dB
+     - 11.98 / 11.92 dB
+     - 0.06 dB
+     - 4.99 dBm
+     - 0.41 / 0.55 deg
+     - 1.46
    * - ff_hot
-     - 10.83 / 10.81 dB
-     - 11.14 / 11.04 dB
-     - 0.10 dB
-     - 4.13 dBm
-     - 0.47 / 0.61 deg
-     - 1.36
+     - 10.82 / 10.81 dB
+     - 11.13 / 11.04 dB
+     - 0.09 dB
+     - 4.15 dBm
+     - 0.51 / 0.61 deg
+     - 1.35
 
-The model follows the gain within 0.11 dB at every corner. Its phase error
-differs from the transistors' by up to 0.64 degree (ss_hot), because the
-phase term is fixed at the -4 dBm amplitude while each transistor channel's
-IF phase moves with its own LO amplitude (runs/lo_law.md). IIP3 is lowest at
+The model follows the gain within 0.09 dB at every corner, and its phase
+error within 0.21 degree of the transistors' at -4 dBm. IIP3 is lowest at
 ss_cold. There the whole path's cubic is almost four times the input pair's
 own (-0.077 against -0.020 A/V^3), so the load and the follower, at the
 0.35 V IF level of that corner, set it, and the held sweep was narrowed to
@@ -586,7 +585,7 @@ center-tap decoupling capacitors in bias written on the quad side of the
 100 ohm feed. The quads then oscillate in common mode, the transistor
 converter loses 5.4 dB on the weak channel at tt and 7.6 dB at ff_cold, and
 model_gain_agreement fails. The CB reference fault moves the model's gain
-with the transistors' and its IIP3 by -3.3 dB at tt (runs/cb_reference_model.md).
+with the transistors' and its IIP3 by -3.2 dB at tt (runs/cb_reference_model.md).
 
 Receiver design notes
 ---------------------
@@ -648,34 +647,63 @@ the core.
 Second-order products from blockers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two in-band blockers beat onto the IF. With tones at 5.82 and 5.86 GHz at
--25 dBm each, a 40 MHz beat appears on if_i and if_q, equal and in phase. The
-schematic converter before the repair gave an IIP2 of about +11 dBm at tt and
-+7.7 dBm at ff_hot without mismatch (Design review, finding W5). The
-single-ended, DC-coupled output follows the mirror diode, and the diode
-follows the quads' common-mode current, so the rectified RF envelope reaches
-the IF. Nothing in the circuit rejects it. The beat is common to both
-channels while the wanted signal is in quadrature, so the receiver can reject
-it as common mode between I and Q. No row holds it.
+Two in-band blockers beat onto the IF. With tones at 5.82 and 5.86 GHz a
+40 MHz beat appears on if_i and if_q, equal and in phase. The single-ended,
+DC-coupled output follows the mirror diode, and the diode follows the quads'
+common-mode current, so the rectified RF envelope reaches the IF. Nothing in
+the circuit rejects it. The beat is common to both channels while the wanted
+signal is in quadrature, so the receiver can reject it as common mode between
+I and Q. No row holds it.
 
 On the extracted core (runs/blockers.md), the worse channel's IIP2 with
 -25 dBm per blocker is +22.1 dBm at tt and +14.9 dBm at ff_hot, and the beat
 grows by 1.95 to 2.14 dB per dB up to -15 dBm. At -25 dBm the beat is 0.3 mV
 at tt and 0.6 mV at ff_hot, equal on the two channels within 1 dB and in
 phase within 1.2 degrees, and the IF DC falls by 0.24 and 0.58 mV. The
-schematic figures of the review came from the converter before its repair
-(base stoppers, CB units at iref). The other corners and mismatch were not
-run, and the model has no even-order term, so it cannot show the beat.
+design review found about +11 dBm at tt and +7.7 dBm at ff_hot (finding W5)
+on the schematic converter before its repair, with base stoppers and the CB
+units at iref. The other corners and mismatch were not run, and the model has
+no even-order term, so it cannot show the beat.
 
 Input compression and IIP3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The input 1 dB compression point has not been simulated on the transistors.
-It is RECORDFIG (runs/linearity.md), which is to sweep a single RF tone on
-the extracted core. IIP3 is a row of the model, whose figure is MODELFIG.
-A transistor two-tone run at 5.800 and 5.810 GHz on the extracted core,
-which will check the model's figure, is RECORDFIG (runs/linearity.md). The
-conversion benches run at -40 dBm RF, where the IF tone is about 12 mV.
+The IIP3 row is held on the model, whose worst figure is 0.85 dBm at ss_cold
+and 3.98 dBm at tt (model bench, last CI run), 20.8 dB above the
+specification's -20 dBm. runs/linearity.md sweeps the LO from -10 to +4 dBm
+on the model at tt and ss_cold, the corner of the lowest model IIP3, and
+checks IIP3 and the input 1 dB compression point on the extracted core at
+-4 dBm. Both are referred to the RF source's available power per tone.
+
+.. list-table:: Linearity at -4 dBm LO, 3 dB loss on the I port (runs/linearity.md)
+   :header-rows: 1
+   :widths: 16 20 20 22 22
+
+   * - Corner
+     - IIP3, model
+     - IIP3, extracted
+     - P1dB I / Q, model
+     - P1dB I / Q, extracted
+   * - tt
+     - 3.98 dBm
+     - 5.14 dBm
+     - -5.45 / -5.55 dBm
+     - -5.31 / -5.63 dBm
+   * - ss_cold
+     - 0.85 dBm
+     - 1.45 dBm
+     - -8.65 / -8.65 dBm
+     - -9.54 / -9.72 dBm
+
+The model is 0.6 to 1.2 dB pessimistic on IIP3. On compression it agrees
+within 0.1 dB at tt and is about 1 dB optimistic at ss_cold, where the
+extracted core also shows products above the third order: its IM3 grows by
+3.8 dB per dB between -24 and -16 dBm per tone, so its IIP3 there was taken
+from a pair 10 dB lower. Over the LO range the model's IIP3 and compression
+point move by less than 0.2 dB, because its only nonlinearity is the input
+pair's cubic ahead of the switches. No run shows how the transistors'
+linearity moves with LO power. The conversion benches run at -40 dBm RF,
+where the IF tone is about 12 mV.
 
 Noise figure
 ~~~~~~~~~~~~
@@ -794,10 +822,11 @@ Design and Measurement Performance), and wasiq's are simulations.
      - S11 of -13.4 dB worst from 5.6 to 5.9 GHz (extracted)
    * - Input 1 dB compression
      - -26 dBm
-     - RECORDFIG (runs/linearity.md)
+     - -5.6 dBm at tt, -9.7 dBm at ss_cold (extracted, -4 dBm LO)
    * - IIP3
      - -18 dBm
-     - MODELFIG (model)
+     - 0.85 dBm worst at ss_cold, 3.98 dBm at tt (model), 5.14 dBm at tt
+       (extracted)
    * - DSB noise figure
      - 20 dB
      - 16.9 dB worst, estimate from .noise (extracted)
@@ -821,7 +850,7 @@ most 1.2 V at 2.7 V, and the branches that span the supply use sg13_hv MOS.
 
 Shown by: benches/conv.sp, row vce_max (1.17 V worst, extracted, ff_hot at
 +1 dBm). The planted fault cb_reference takes the copy device to 1.67 V at
-ff_hot and is caught by that row.
+ff_hot, which fails that row (CI catches the same fault by its phase error).
 
 Supply and temperature range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -967,8 +996,11 @@ runs/lo_sweep.md, with the extracted-core points at -10 dBm as markers.
 .. image:: plots/phase_vs_lo.png
 
 I/Q phase error against LO power at each corner with the loss on either
-port, from the model runs of runs/lo_sweep.md, with the extracted-core
-points at -10 dBm as markers.
+port, from the model runs of runs/lo_sweep.md. The markers are the extracted
+core, from the sign-off conv runs at -7, -4 and +1 dBm of the last CI run and
+the record's runs at -10 dBm. Above about +2 dBm the strong quad passes
+700 mV, where the model holds its phase term, so the fall of the curves there
+belongs to the model. At +1 dBm the model reads low, most at ss_hot.
 
 .. image:: plots/if_response.png
 

@@ -143,8 +143,8 @@ its own LO amplitude, so the two quads' unequal drive is itself a phase
 error. The characterisation now fits the phase term of all five LO runs by a
 parabola in the amplitude (within 0.04 degree at the five corners), and the
 model reads its LO amplitude from a 1 ns mean-square detector. The model's
-phase error at -4 dBm is now within 0.25 degree of the extracted core's at
-every corner.
+phase error at -4 dBm is now within 0.21 degree of the extracted core's at
+every corner (model bench, last CI run).
 
 Voltage-dependent all-pass in the model
 ---------------------------------------

@@ -73,11 +73,13 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
        about -3 to -12 dBm, short of the -20 dBm row.
      - serious
      - That fault was to be aimed at the gain row. The degenerated CB units
-       limit the current fall, so the gain stays above 3 dB. The fault is
-       aimed at vce_max instead, because the bias replica branch loses its
-       drop (xcopy reaches 1.67 V at ff_hot in the faults check of the last
-       CI run).
-     - Planted fault cb_reference, caught by vce_max. CI. The model bench
+       limit the current fall, so the gain stays above 3 dB. It fails
+       vce_max, because the bias replica branch loses its drop (xcopy
+       reaches 1.67 V at ff_hot), and iq_phase, because the starved quads'
+       IF phase follows the LO amplitude steeply (6.2 degrees at tt). It is
+       aimed at iq_phase, which reruns ten conv runs against vce_max's
+       thirty.
+     - Planted fault cb_reference, caught by iq_phase. CI. The model bench
        on the faulted circuit (runs/cb_reference_model.md, recorded) moves
        the model's IIP3 by -3.2 dB at tt (4.0 to 0.8 dBm) and its gain with
        the transistors' (-1.8 dB on I), so model_gain_agreement still holds
@@ -195,7 +197,9 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
        mirror diode, and the receiver can reject the beat as common mode
        between I and Q. The datasheet must state it.
      - No row. The datasheet states it, with the IIP2 of the extracted
-       core at tt and ff_hot from runs/blockers.md (recorded).
+       core from runs/blockers.md (recorded): +22.1 dBm at tt and
+       +14.9 dBm at ff_hot on the worse channel, the beat equal on both
+       channels within 1 dB.
    * - W6
      - The IF output's DC level and its ripple at twice the LO were not
        stated, though the next stage must accept them.

@@ -59,21 +59,35 @@ def gain_vs_lo(records, output):
     figure.savefig(output)
 
 
-def phase_vs_lo(records, output):
+def conv_phase(spec, corner, skew):
+    """Phase error of the sign-off conv runs, by LO power."""
+    found = {}
+    for plo in (-7, -4, 1):
+        log = spec / "conv" / f"{corner}_lo_skew_db_{skew}_plo_{plo}" / "post.log"
+        if not log.is_file():
+            raise SystemExit(f"no conv run at {log.parent}")
+        values = dict(line.split(" = ") for line in log.read_text().splitlines() if " = " in line)
+        found[plo] = float(values["phase_err_deg"])
+    return found
+
+
+def phase_vs_lo(spec, records, output):
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for index, corner in enumerate(CORNERS):
-        for skew, style in ((3, "-"), (-3, "--")):
+        for skew, style, marker in ((3, "-", "o"), (-3, "--", "s")):
             points = [point for point in sweep_points(records, corner) if point["skew"] == skew]
             model = sorted((point for point in points if point["model"]), key=lambda point: point["plo"])
             axes.plot([point["plo"] for point in model], [point["phase_err_deg"] for point in model], style,
                       color=f"C{index}", label=f"{corner}, loss on {'I' if skew > 0 else 'Q'}")
             for point in points:
                 if not point["model"]:
-                    axes.plot(point["plo"], point["phase_err_deg"], "o", color=f"C{index}")
+                    axes.plot(point["plo"], point["phase_err_deg"], marker, color=f"C{index}", fillstyle="none")
+            for plo, phase in conv_phase(spec, corner, skew).items():
+                axes.plot(plo, phase, marker, color=f"C{index}", fillstyle="none")
     axes.axvspan(-7, 1, color="grey", alpha=0.1)
     axes.set_xlabel("LO available power (dBm)")
     axes.set_ylabel("I/Q phase error (deg)")
-    axes.set_title("Model, both skews; markers: extracted core", fontsize=10)
+    axes.set_title("Model, both skews; markers: extracted core (CI conv runs, -10 dBm record)", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
@@ -165,7 +179,7 @@ def main():
     records = pathlib.Path(arguments.records)
     here = pathlib.Path(__file__).resolve().parent
     gain_vs_lo(records, here / "gain_vs_lo.png")
-    phase_vs_lo(records, here / "phase_vs_lo.png")
+    phase_vs_lo(spec, records, here / "phase_vs_lo.png")
     if_response(spec, here / "if_response.png")
     s11(spec, here / "s11.png")
     two_tone(spec, here / "two_tone.png")

@@ -17,17 +17,17 @@ A passive LO quadrature generator can deliver up to 3 dB more loss to one quad t
 
 The datasheet, doc/datasheet.rst, holds every figure below with the run behind it, the model, the records made outside CI, and the port from the 0.35 um SiGe original.
 
-iq_core, which holds both mixer cores, is drawn by layout/iq_core.py and simulated from its extracted netlist (capacitance only). bias stays a schematic, and the passives are models, so signoff labels every converter row "on the schematic". The extracted and model figures come from the `signoff run signoff/wasiq.toml` of the last CI run (`make check` in a fresh clone), whose verdict was SIGNOFF PASS: every locked and own row is met at the five corners, and the four planted faults are caught. The schematic column is from `signoff sim` of every bench at the five corners on commit c72a407 (through a scratch copy of the configuration, not kept), the repaired circuit before it was drawn, with estimated wire loads and the 2 ps step of that commit. The model column is the Verilog-A model characterised on the extracted core at each corner, at -4 dBm LO with the 3 dB loss on the I port.
+iq_core, which holds both mixer cores, is drawn by layout/iq_core.py and simulated from its extracted netlist (capacitance only). bias stays a schematic, and the passives are models, so signoff labels every converter row "on the schematic". The extracted and model figures come from the `signoff run signoff/wasiq.toml` of the last CI run (`make check` in a fresh clone), whose verdict was SIGNOFF PASS: every locked and own row is met at the five corners, and the four planted faults are caught (three in circuits, caught by if_bandwidth, vce_max and model_gain_agreement, and one in the layout, caught by lvs). The schematic column is from `signoff sim` of every bench at the five corners on commit c72a407 (through a scratch copy of the configuration, not kept), the repaired circuit before it was drawn, with estimated wire loads and the 2 ps step of that commit. The model column is the Verilog-A model characterised on the extracted core at each corner, at -4 dBm LO with the 3 dB loss on the I port.
 
 | Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Model, worst | Worst at |
 |---|---|---|---|---|---|---|
-| Conversion gain of each channel, -4 dBm LO | at least 3 dB | 10.84 dB | 11.83 dB | 10.81 dB | 10.83 dB | ff_hot, +3 dB skew |
+| Conversion gain of each channel, -4 dBm LO | at least 3 dB | 10.84 dB | 11.83 dB | 10.81 dB | 10.82 dB | ff_hot, +3 dB skew |
 | I/Q gain difference, LO -7 to +1 dBm, 3 dB skew either way | at most 1 dB | 0.57 dB | 0.34 dB | 0.56 dB | | ss_hot, -7 dBm, +3 dB skew |
 | I/Q gain difference, 10 mismatch samples at tt | at most 1 dB | not run | | 0.52 dB | | -7 dBm, +3 dB skew, sample 6 |
-| I/Q gain difference, 10 mismatch samples at ss_hot (own row) | at most 1 dB | not run | | 0.77 dB | | -7 dBm, +3 dB skew, sample 6 |
+| I/Q gain difference, 10 mismatch samples at ss_hot (own row) | at most 1 dB | not run | | 0.76 dB | | -7 dBm, +3 dB skew, sample 6 |
 | I/Q gain difference, stretch | at most 0.5 dB | 0.57 dB (missed) | 0.34 dB | 0.56 dB (missed) | | ss_hot, -7 dBm |
-| I/Q phase error, -4 dBm LO | at most 3 deg | 0.68 deg | 0.16 deg | 0.61 deg | 0.90 deg | ff_hot, +3 dB skew (model: ss_cold) |
-| I/Q phase error, 10 mismatch samples at ss_hot (own row) | at most 3 deg | not run | | 1.01 deg | | -3 dB skew, sample 8 |
+| I/Q phase error, -4 dBm LO | at most 3 deg | 0.68 deg | 0.15 deg | 0.61 deg | 0.69 deg | ff_hot, +3 dB skew (model: ss_cold) |
+| I/Q phase error, 10 mismatch samples at ss_hot (own row) | at most 3 deg | not run | | 1.02 deg | | -3 dB skew, sample 8 |
 | Largest HBT collector-emitter voltage | at most 1.5 V | 1.18 V | 1.02 V | 1.17 V | | ff_hot, +1 dBm |
 | RF input S11, 5.6 to 5.9 GHz | at most -7 dB | -14.1 dB | -17.7 dB | -13.4 dB | | ff_cold |
 | IF -3 dB bandwidth | at least 100 MHz | 404 MHz | 525 MHz | 416 MHz | | ss_hot |
@@ -36,8 +36,8 @@ iq_core, which holds both mixer cores, is drawn by layout/iq_core.py and simulat
 | DSB noise figure, estimate from .noise (stretch) | at most 18 dB | 17.2 dB | 15.5 dB | 16.9 dB | | ss_hot |
 | LO common mode apart from LO products (own row) | at most 20 mV | 1.4 mV | 2.5 mV | 3.3 mV | | ff_cold, +1 dBm |
 | LO transformer primary reflection (own row) | at most 0.15 | 0.140 | 0.028 | 0.140 | | ss_hot |
-| Model gain against the transistors | at most 1 dB | | | | 0.10 dB (0.09 at tt) | ss_hot |
-| IIP3 (model) | at least -20 dBm | | | | 0.78 dBm (3.99 at tt) | ss_cold |
+| Model gain against the transistors | at most 1 dB | | | | 0.09 dB (0.08 at tt) | ff_hot |
+| IIP3 (model) | at least -20 dBm | | | | 0.85 dBm (3.98 at tt) | ss_cold |
 
 The drawn core is 124.6 um wide and 117.1 um tall, 14,593 um2. It passes DRC and LVS, and `signoff run signoff/iq_core.toml` ends SIGNOFF PASS with its own row, the IF bandwidth of the extracted core alone, met at every corner (416 MHz worst, ss_hot).
 
@@ -48,7 +48,8 @@ Other figures of the same CI run:
 - The weak quad sees 185 mV of differential LO at ss_hot with -7 dBm LO and 3 dB extra loss on its port (at least 150 mV is needed, 185 mV was the aim). The strong quad at +1 dBm sees up to 0.67 V.
 - One CB unit carries 141.1 uA at tt, 1.4 times iref, in the conv bench and 141.3 uA in the ifbw bench, which returns the emitters through a bench inductor with the balun's 2.4 ohm.
 - A conv run on the extracted core takes 40 to 55 CPU seconds at the 3 ps step chosen in runs/conv_timestep.md.
-- The CI run took 1370 s of wall time on 8 cores, inside the 30 minute aim. The converter's rows took 788 s and its two planted circuit faults 562 s; iq_core's whole sign-off, with its layout fault, took seconds.
+- The model bench takes about 190 s of wall time and 250 CPU seconds a corner: the characterisation's six block runs, with the transistor conv run beside them, then the model's conv and two-tone runs.
+- The CI run on commit 6611ffd took 2317 s of wall time on 8 cores, over the 30 minute aim. A record of two simulations ran beside it for its first 30 minutes. The converter's rows took 1108 s and the three planted circuit faults 1185 s; iq_core's whole sign-off, with its layout fault, took seconds. signoff reruns each fault's row at the five corners two at a time. center_tap_decap needs 17 minutes, because the oscillating quads slow every transistor conv run to about 6 minutes, and cb_reference, then aimed at vce_max, 16 minutes for its 30 conv runs. cb_reference has since been aimed at iq_phase, which fails on the same fault with 10 conv runs.
 
 Records made outside CI, each named in its file:
 
@@ -58,7 +59,7 @@ Records made outside CI, each named in its file:
 - runs/conv_timestep.md: the conv time step at tt and ss_hot.
 - runs/lo_sweep.md (model, with extracted points at -10 dBm): gain, I/Q gain difference and phase error from -10 to +4 dBm at every corner. The gain difference stays within 1 dB over the whole sweep except below -9.0 dBm at ss_hot and -9.2 dBm at ff_hot, and the model reads it 0.03 to 0.10 dB above the extracted core.
 - runs/ism_band.md (model, with extracted points at 5.835 GHz): LO from 5.685 to 5.835 GHz with RF 40 MHz above. The worst gain difference over -7 to +1 dBm is 0.67 dB and the worst phase error at -4 dBm 1.05 degrees.
-- runs/linearity.md (model, with extracted points at -4 dBm): IIP3 and input 1 dB compression against LO power at tt and ss_cold.
+- runs/linearity.md (model, with extracted points at -4 dBm): IIP3 and input 1 dB compression against LO power at tt and ss_cold. The extracted core reads an IIP3 of 5.14 dBm at tt and 1.45 dBm at ss_cold (model 3.98 and 0.85), and an input 1 dB compression point of -5.6 and -9.7 dBm (model -5.6 and -8.7).
 - runs/blockers.md (extracted): two blockers at 5.82 and 5.86 GHz beat onto both IF outputs in common mode, for an IIP2 of +22.1 dBm at tt and +14.9 dBm at ff_hot.
 - runs/cb_reference_model.md: the model bench on a copy with the CB reference fault applied.
 
