@@ -524,7 +524,7 @@ gain difference between the two as model.gain_error_db. IIP3 comes from a
 two-tone run of the model converter at 5.800 and 5.810 GHz, fitted from 30 to
 130 ns. The bench first predicts the intercept from g3 and the RF source's
 gain to the emitters, runs the tones 25 and 17 dB below it, and checks that
-IM3 grows by 2.5 to 3.5 dB per dB (it reads 2.98 to 3.03).
+IM3 grows by 2.5 to 3.5 dB per dB (it reads 2.99 to 3.02).
 
 .. list-table:: Model against the transistors (last CI run, extracted core)
    :header-rows: 1

@@ -113,7 +113,7 @@ simulator's floor. A circuit with a low intercept would instead have been
 driven into compression, which fails the slope check. The bench now predicts
 the intercept from the characterised cubic and the RF source's gain to the
 emitters, and runs the tones 25 and 17 dB below it. IM3 then sits 34 to
-50 dB under the tones, and the slopes read 2.99 to 3.03 dB/dB at the five
+50 dB under the tones, and the slopes read 2.99 to 3.02 dB/dB at the five
 corners.
 
 IF gain resistor ten times too long is not a model fault

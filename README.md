@@ -17,7 +17,7 @@ A passive LO quadrature generator can deliver up to 3 dB more loss to one quad t
 
 The datasheet, doc/datasheet.rst, holds every figure below with the run behind it, the model, the records made outside CI, and the port from the 0.35 um SiGe original.
 
-iq_core, which holds both mixer cores, is drawn by layout/iq_core.py and simulated from its extracted netlist (capacitance only). bias stays a schematic, and the passives are models, so signoff labels every converter row "on the schematic". The extracted and model figures come from the `signoff run signoff/wasiq.toml` of the last CI run (`make check` in a fresh clone), whose verdict was SIGNOFF PASS: every locked and own row is met at the five corners, and the four planted faults are caught (three in circuits, caught by if_bandwidth, vce_max and model_gain_agreement, and one in the layout, caught by lvs). The schematic column is from `signoff sim` of every bench at the five corners on commit c72a407 (through a scratch copy of the configuration, not kept), the repaired circuit before it was drawn, with estimated wire loads and the 2 ps step of that commit. The model column is the Verilog-A model characterised on the extracted core at each corner, at -4 dBm LO with the 3 dB loss on the I port.
+iq_core, which holds both mixer cores, is drawn by layout/iq_core.py and simulated from its extracted netlist (capacitance only). bias stays a schematic, and the passives are models, so signoff labels every converter row "on the schematic". The extracted and model figures come from the `signoff run signoff/wasiq.toml` of the last CI run (`make check` in a fresh clone), whose verdict was SIGNOFF PASS: every locked and own row is met at the five corners, and the four planted faults are caught (three in circuits, caught by if_bandwidth, iq_phase and model_gain_agreement, and one in the layout, caught by lvs). The schematic column is from `signoff sim` of every bench at the five corners on commit c72a407 (through a scratch copy of the configuration, not kept), the repaired circuit before it was drawn, with estimated wire loads and the 2 ps step of that commit. The model column is the Verilog-A model characterised on the extracted core at each corner, at -4 dBm LO with the 3 dB loss on the I port.
 
 | Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Model, worst | Worst at |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Other figures of the same CI run:
 - One CB unit carries 141.1 uA at tt, 1.4 times iref, in the conv bench and 141.3 uA in the ifbw bench, which returns the emitters through a bench inductor with the balun's 2.4 ohm.
 - A conv run on the extracted core takes 40 to 55 CPU seconds at the 3 ps step chosen in runs/conv_timestep.md.
 - The model bench takes about 190 s of wall time and 250 CPU seconds a corner: the characterisation's six block runs, with the transistor conv run beside them, then the model's conv and two-tone runs.
-- The CI run on commit 6611ffd took 2317 s of wall time on 8 cores, over the 30 minute aim. A record of two simulations ran beside it for its first 30 minutes. The converter's rows took 1108 s and the three planted circuit faults 1185 s; iq_core's whole sign-off, with its layout fault, took seconds. signoff reruns each fault's row at the five corners two at a time. center_tap_decap needs 17 minutes, because the oscillating quads slow every transistor conv run to about 6 minutes, and cb_reference, then aimed at vce_max, 16 minutes for its 30 conv runs. cb_reference has since been aimed at iq_phase, which fails on the same fault with 10 conv runs.
+- The CI run on commit 5402fc0 took 2164 s of wall time on 8 cores, over the 30 minute aim. The converter's rows took 987 s and the three planted circuit faults 1153 s, one fault after the other; iq_core's whole sign-off, with its layout fault, took seconds. Of the faults, cb_reference (aimed at iq_phase, 10 conv runs) took about 5 minutes and center_tap_decap about 14, because the quads it makes oscillate slow every transistor conv run to about 6 minutes.
 
 Records made outside CI, each named in its file:
 
@@ -120,6 +120,7 @@ Two commands cover the work:
 - The stretch I/Q gain difference (at most 0.5 dB) is missed: 0.56 dB at ss_hot, -7 dBm, with the loss on the I port. It gates nothing.
 - bias, the balun, the coupled line and the transformers are not drawn. The specification asks for the mixer cores to be drawn, and leaves the passives as later work.
 - Mismatch was not run at the crossings of the ranges, only at tt and ss_hot.
+- CI takes about 36 minutes, over its 30 minute aim. The model fault's reruns take 14 of them.
 - The model has no even-order term, no common mode at the LO pins and no noise, so blockers (IIP2), the quads' common-mode stability and the noise figure come from the transistors only.
 
 signoff/pending holds only the stretch row's miss, which CI prints. The design review and its status are in doc/design_review.rst, and design failures with their fixes in doc/design_failures.rst.
