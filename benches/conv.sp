@@ -17,11 +17,16 @@ wasiq conversion gain, I/Q balance, device voltages and power
 .param rf_amplitude={sqrt(8*50*1e-3*10**(prf/10))}
 .param lo_amplitude={sqrt(8*50*1e-3*10**(plo/10))}
 
-* supply and reference
-* The reference is drawn from vdd, so the supply current already counts it once.
+* supply, enable and reference
+* The reference is drawn from vdd, so the supply current already counts it.
+* Its source current is trimmed below for exactly 100 uA at the pin.
 vsupply vdd 0 {vdd}
-iref_source vdd iref 100u
-rref_source vdd iref 200k
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+.param iref_open=100u
+iref_source vdd iref_out {iref_open}
+rref_source iref_out 0 200k
+vref_pin iref_out iref 0
 
 * RF at 5.8 GHz
 vrf rf_open 0 dc 0 sin(0 {rf_amplitude} 5.8g)
@@ -31,7 +36,7 @@ rrf rf_open rf 50
 blo lo_open 0 v = lo_amplitude*sin(2*pi*5.76e9*time)*min(time/5e-9, 1)
 rlo lo_open lo 50
 
-xdut rf lo if_i if_q iref vdd 0 wasiq loss_cpl_db={max(lo_skew_db, 0)} loss_thru_db={max(-lo_skew_db, 0)}
+xdut rf lo if_i if_q iref en vdd 0 wasiq loss_cpl_db={max(lo_skew_db, 0)} loss_thru_db={max(-lo_skew_db, 0)}
 
 * IF loads
 cload_i if_i 0 1p
@@ -42,13 +47,19 @@ rload_q if_q 0 5k
 .options method=gear reltol=1e-4
 .tran 3p 55n 0 3p
 
-.save v(rf_open) v(lo_open) v(vdd) i(vsupply) v(if_i) v(if_q)
+.save v(rf_open) v(lo_open) v(vdd) i(vsupply) v(if_i) v(if_q) i(vref_pin)
 .save v(xdut.lo_ip) v(xdut.lo_in) v(xdut.lo_qp) v(xdut.lo_qn)
 * CB current of the rfp side, which returns through the balun's shorted end
 .save i(l.xdut.xbal.lb2)
 
 .control
 set filetype=binary
+repeat 2
+  op
+  let iref_trim = @iref_source[dc] + 100u - i(vref_pin)
+  alterparam iref_open = $&iref_trim
+  reset
+end
 run
 write conv.raw
 .endc

@@ -6,13 +6,17 @@ wasiq IF bandwidth with the quad held switched
 
 .param lo_offset=0.4
 
-* supply and reference
+* supply, enable and reference, trimmed below for exactly 100 uA at the pin
 vsupply vdd 0 {vdd}
-iref_source vdd iref 100u
-rref_source vdd iref 200k
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+.param iref_open=100u
+iref_source vdd iref_out {iref_open}
+rref_source iref_out 0 200k
+vref_pin iref_out iref 0
 
-xbias iref vb vlo_i vlo_q vdd 0 bias
-xcore rfp rfn vb lo_ip lo_in lo_qp lo_qn if_i if_q vdd 0 iq_core
+xbias iref en vb vlo_i vlo_q en_core vdd 0 bias
+xcore rfp rfn vb lo_ip lo_in lo_qp lo_qn if_i if_q en_core vdd 0 iq_core
 
 * quad held switched by a DC offset around the LO bias
 vhold_ip hold_ip vlo_i dc {lo_offset/2}
@@ -45,10 +49,16 @@ cload_q if_q 0 1p
 rload_q if_q 0 5k
 
 .options method=gear reltol=1e-4
-.save v(if_i) v(if_q) v(drive_p) v(drive_n) i(lreturn_p)
+.save v(if_i) v(if_q) v(drive_p) v(drive_n) i(lreturn_p) i(vref_pin)
 
 .control
 set filetype=binary
+repeat 2
+  op
+  let iref_trim = @iref_source[dc] + 100u - i(vref_pin)
+  alterparam iref_open = $&iref_trim
+  reset
+end
 op
 write ifbw_op.raw
 ac dec 20 1meg 10g

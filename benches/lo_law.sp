@@ -15,10 +15,14 @@ wasiq quad pair against LO amplitude, each transformer driven from its own fixed
 .param lo_i_amplitude={sqrt(8*50*1e-3*10**((plo-max(lo_skew_db, 0))/10))}
 .param lo_q_amplitude={sqrt(8*50*1e-3*10**((plo-max(-lo_skew_db, 0))/10))}
 
-* supply and reference
+* supply, enable and reference, trimmed below for exactly 100 uA at the pin
 vsupply vdd 0 {vdd}
-iref_source vdd iref 100u
-rref_source vdd iref 200k
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+.param iref_open=100u
+iref_source vdd iref_out {iref_open}
+rref_source iref_out 0 200k
+vref_pin iref_out iref 0
 
 * RF at 5.8 GHz through the balun
 vrf rf_open 0 dc 0 sin(0 {rf_amplitude} 5.8g)
@@ -35,8 +39,8 @@ rloq loq_open loq 50
 xtri loi lo_ip lo_in vlo_i 0 lo_transformer
 xtrq loq lo_qp lo_qn vlo_q 0 lo_transformer
 
-xbias iref vb vlo_i vlo_q vdd 0 bias
-xcore rfp rfn vb lo_ip lo_in lo_qp lo_qn if_i if_q vdd 0 iq_core
+xbias iref en vb vlo_i vlo_q en_core vdd 0 bias
+xcore rfp rfn vb lo_ip lo_in lo_qp lo_qn if_i if_q en_core vdd 0 iq_core
 
 * IF loads
 cload_i if_i 0 1p
@@ -47,11 +51,17 @@ rload_q if_q 0 5k
 .options method=gear reltol=1e-4
 .tran 3p 55n 0 3p
 
-.save v(rf_open) v(loi_open) v(loq_open) v(if_i) v(if_q)
+.save v(rf_open) v(loi_open) v(loq_open) v(if_i) v(if_q) i(vref_pin)
 .save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
 
 .control
 set filetype=binary
+repeat 2
+  op
+  let iref_trim = @iref_source[dc] + 100u - i(vref_pin)
+  alterparam iref_open = $&iref_trim
+  reset
+end
 run
 write lo_law.raw
 .endc

@@ -6,13 +6,17 @@ wasiq noise figure estimate with the quad held switched
 
 .param lo_offset=0.4
 
-* supply and reference
+* supply, enable and reference, trimmed below for exactly 100 uA at the pin
 vsupply vdd 0 {vdd}
-iref_source vdd iref 100u
-rref_source vdd iref 200k
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+.param iref_open=100u
+iref_source vdd iref_out {iref_open}
+rref_source iref_out 0 200k
+vref_pin iref_out iref 0
 
-xbias iref vb vlo_i vlo_q vdd 0 bias
-xcore rfp rfn vb lo_ip lo_in lo_qp lo_qn if_i if_q vdd 0 iq_core
+xbias iref en vb vlo_i vlo_q en_core vdd 0 bias
+xcore rfp rfn vb lo_ip lo_in lo_qp lo_qn if_i if_q en_core vdd 0 iq_core
 
 * quad held switched by a DC offset around the LO bias
 vhold_ip hold_ip vlo_i dc {lo_offset/2}
@@ -51,13 +55,19 @@ rload_q if_q 0 5k
 * ideal switch's DSB figure to cover quad switching noise. The balun is not here, so its loss is not counted.
 .control
 set filetype=binary
+repeat 2
+  op
+  let iref_trim = @iref_source[dc] + 100u - i(vref_pin)
+  alterparam iref_open = $&iref_trim
+  reset
+end
 op
 write noise_op.raw i(lreturn_p)
 noise v(if_i) vdrive lin 5 30meg 50meg 1
-setplot noise1
+setplot previous
 write noise_i.raw
 noise v(if_q) vdrive lin 5 30meg 50meg 1
-setplot noise3
+setplot previous
 write noise_q.raw
 .endc
 

@@ -10,10 +10,14 @@ wasiq RF input match with the LO port quiet
 
 .param lo_skew_db=3
 
-* supply and reference
+* supply, enable and reference, trimmed below for exactly 100 uA at the pin
 vsupply vdd 0 {vdd}
-iref_source vdd iref 100u
-rref_source vdd iref 200k
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+.param iref_open=100u
+iref_source vdd iref_out {iref_open}
+rref_source iref_out 0 200k
+vref_pin iref_out iref 0
 
 * RF port, s11 = 2 v(rf)/v(rf_open) - 1
 vrf rf_open 0 dc 0 ac 1
@@ -23,7 +27,7 @@ rrf rf_open rf 50
 vlo lo_open 0 dc 0
 rlo lo_open lo 50
 
-xdut rf lo if_i if_q iref vdd 0 wasiq loss_cpl_db={max(lo_skew_db, 0)} loss_thru_db={max(-lo_skew_db, 0)}
+xdut rf lo if_i if_q iref en vdd 0 wasiq loss_cpl_db={max(lo_skew_db, 0)} loss_thru_db={max(-lo_skew_db, 0)}
 
 * IF loads
 cload_i if_i 0 1p
@@ -32,10 +36,16 @@ cload_q if_q 0 1p
 rload_q if_q 0 5k
 
 .options method=gear reltol=1e-4
-.save v(rf) v(rf_open)
+.save v(rf) v(rf_open) i(vref_pin)
 
 .control
 set filetype=binary
+repeat 2
+  op
+  let iref_trim = @iref_source[dc] + 100u - i(vref_pin)
+  alterparam iref_open = $&iref_trim
+  reset
+end
 ac lin 51 5.5g 6.0g
 write s11.raw
 .endc

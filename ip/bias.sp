@@ -1,30 +1,50 @@
-* Base bias and LO center-tap bias from the reference current
+* Base bias and LO center-tap bias from the reference current, with start-up order and power-down
 
-.subckt bias iref vb vlo_i vlo_q vdd gnd
+.subckt bias iref en vb vlo_i vlo_q en_core vdd gnd
 
 * reference unit
-* The CB units copy it at 1.4 times its current: iref drops 64 mV on 640 ohm
+* The CB units copy it at 1.4 times its current: iref drops 54 mV on 695 ohm
 * here, a unit's 140 uA drops 50 mV on 357 ohm, and the unit's Vbe is higher
 * by Vt ln 1.4.
 xref iref iref degref gnd npn13G2 Nx=1 $ same device as a CB unit
-xrref degref gnd gnd rppd w=2u l=4.65u b=0 $ 640 ohm
-xrvb iref vb gnd rppd w=1u l=1.8u b=0 $ 500 ohm, a few mV of base current drop
-xcvb vb gnd cap_cmim w=30u l=30u $ 1.35 pF
+xrref degref gnd gnd rppd w=2u l=5.1u b=0 $ trimmed for 140 uA a unit at 100 uA in conv, typical
+
+* CB base
+* vb is held at gnd until the center taps are up, because CB current with the
+* mirrors still off would saturate the quads and load the taps. The hold is
+* weak so that vb falls only after the mirrors have turned off.
+xvbp iref en_core vb gnd sg13_hv_nmos w=20u l=0.5u ng=4 as=4.25e-12 ad=3.4e-12 ps=27.7e-6 pd=20.7e-6 $ 1 mV at the CB base current
+xvbh vb holdb gnd gnd sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 
 * current into the load replica
-* The series resistor drops about 0.7 V, so the copy sees at most 1.2 V
-* collector-emitter at 2.7 V supply.
-xcopy coll vb degcopy gnd npn13G2 Nx=1 $ one iref for the replica
-xrcopy degcopy gnd gnd rppd w=2u l=4.65u b=0 $ as xrref, so the copy carries iref
-xrdrop replica coll gnd rppd w=1u l=30u b=0 $ 7.8 kohm
+xcopy coll iref degcopy gnd npn13G2 Nx=1 $ one iref for the replica
+xrcopy degcopy gnd gnd rppd w=2u l=5.1u b=0 $ as xrref, so the copy carries iref
+xncas replica cas coll gnd sg13_hv_nmos w=20u l=0.5u ng=4 as=4.2e-12 ad=3.8e-12 ps=26e-6 pd=24e-6 $ copy's Vce at most 2 Vbe less a threshold
+
+* cascode gate, one Vbe and one Vsg
+* A threshold in the stack follows the cascode's own, so the copy keeps
+* 0.4 V or more at 105 C and at most 1.2 V at -40 C.
+xpcas cas enb vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 $ a few uA
+xdcp casm casm cas cas sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xdcn casm casm gnd gnd npn13G2 Nx=1
 
 * load replica and divider
 * The replica runs near the load diode's current density, so the tap sits
 * at about 0.43 of the load's diode node over supply and corner.
 xprep replica replica vdd vdd sg13_hv_pmos w=50u l=0.5u ng=4 as=10.5e-12 ad=9.5e-12 ps=58e-6 pd=52e-6 $ quarter of xpd
-xrtop replica tap gnd rppd w=1u l=64u b=0 $ with xrbot, tap at 0.43 of the replica
-xrbot tap gnd gnd rppd w=1u l=50u b=0 $ about 13 kohm
+xrtop replica divm gnd rppd w=1u l=64u b=0 $ with xrbot, tap at 0.43 of the replica
+xrbot tap divb gnd rppd w=1u l=50u b=0 $ about 13 kohm
+xdivt divm en tap gnd sg13_hv_nmos w=40u l=0.5u ng=8 as=7.65e-12 ad=6.8e-12 ps=49.7e-6 pd=40.7e-6 $ 30 ohm, 0.1 percent of the divider
+xdivb divb en gnd gnd sg13_hv_nmos w=40u l=0.5u ng=8 as=7.65e-12 ad=6.8e-12 ps=49.7e-6 pd=40.7e-6
 xctap tap gnd cap_cmim w=20u l=20u $ 0.6 pF
+
+* divider boost while the taps charge
+* A quarter-value divider in parallel until en_core rises. Without it the taps
+* approach their level with the divider's 7 kohm against 4.4 pF, about 32 ns.
+xrtopw replica divmw gnd rppd w=1u l=16u b=0
+xboostt divmw holdb divm gnd sg13_hv_nmos w=10u l=0.5u ng=2 as=2.55e-12 ad=1.7e-12 ps=15.7e-6 pd=10.7e-6
+xrbotw tap divbw gnd rppd w=1u l=12.5u b=0
+xboostb divbw holdb divb gnd sg13_hv_nmos w=10u l=0.5u ng=2 as=2.55e-12 ad=1.7e-12 ps=15.7e-6 pd=10.7e-6
 
 * diode currents and their return from the tap
 * The NMOS sink takes the two diode currents back out of the tap, so the
@@ -48,5 +68,34 @@ xcvq ct_q gnd cap_cmim w=36u l=36u
 * ff_cold, tt and ss_cold, so 100 ohm leaves a factor of four.
 xrcti ct_i vlo_i gnd rppd w=2u l=0.5u b=0 $ 100 ohm
 xrctq ct_q vlo_q gnd rppd w=2u l=0.5u b=0
+
+* start-up timer
+* It releases the cores once the taps are up. Its current is a copy of the
+* tap current and its capacitor a fraction of theirs, so the delay follows the
+* taps' charge time over corner, about 1.5 times it.
+xptmr tmr replica vdd vdd sg13_hv_pmos w=2.5u l=0.5u ng=1 as=0.85e-12 ad=0.85e-12 ps=5.68e-6 pd=5.68e-6 $ a fifth of xpsi
+xctmr tmr gnd cap_cmim w=18u l=18u $ 0.5 pF
+xtmrr tmr enb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+
+* core enable
+* holdb must follow a fast supply ramp, so its inverter has the stronger
+* PMOS. The long NMOS also limits the current while tmr rises slowly.
+xthp holdb tmr vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xthn holdb tmr gnd gnd sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+xecp en_core holdb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xecn en_core holdb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+
+* power-down
+* With en low the reference is sunk to gnd, the replica and divider are off
+* and the taps discharge slowly through weak holds, so that the mirrors in the
+* cores are off before the quad bases fall.
+xinvp enb en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xinvn enb en gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xshunt iref enb shunt gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ pin near 0.2 V at 100 uA
+xshuntb shunt holdb gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ only once the cores are off
+xproff replica en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xcth ct_i enb gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+xcqh ct_q enb gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+xtaph tap enb gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 
 .ends bias

@@ -113,6 +113,7 @@ def measure(folder):
     lo_open, _ = analysis.fit_tone(time, vector(plot, "v(lo_open)"), LO_FREQUENCY, start, stop, SPURS)
     figures["plo_dbm"] = 10 * np.log10(lo_open ** 2 / (8 * 50) * 1e3)
 
+    figures["iref_ua"] = analysis.average(time, vector(plot, "i(vref_pin)"), start, stop) * 1e6
     figures["cb_current_ua"] = analysis.average(time, vector(plot, CB_PROBE), start, stop) / response.CB_UNITS_PER_SIDE * 1e6
     return figures
 

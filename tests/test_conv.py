@@ -37,6 +37,7 @@ def conv_folder(folder, gain_i=4.0, gain_q=4.0, phase_i=30.0, phase_q=120.0, vce
         "v(lo_open)": math.sqrt(8 * 50 * 1e-3 * 10 ** (-0.4)) * np.sin(2 * np.pi * 5.76e9 * time),
         "v(vdd)": np.full_like(time, 2.5),
         "i(vsupply)": np.full_like(time, -4e-3),
+        "i(vref_pin)": np.full_like(time, 100e-6),
         "i(l.xdut.xbal.lb2)": 12 * (500e-6 + 50e-6 * np.sin(2 * np.pi * 5.8e9 * time)),
         "v(xdut.lo_ip)": 1.8 + 0.1 * np.sin(2 * np.pi * 5.76e9 * time),
         "v(xdut.lo_in)": 1.8 - 0.1 * np.sin(2 * np.pi * 5.76e9 * time),
@@ -66,6 +67,7 @@ def test_other_figures(tmp_path):
     figures = conv.measure(conv_folder(tmp_path))
     assert figures["power_mw"] == pytest.approx(10.0, rel=1e-6)
     assert figures["cb_current_ua"] == pytest.approx(500.0, abs=0.1)
+    assert figures["iref_ua"] == pytest.approx(100.0, rel=1e-6)
     assert figures["lo_amp_i_mv"] == pytest.approx(200.0, rel=1e-3)
     assert figures["lo_amp_q_mv"] == pytest.approx(300.0, rel=1e-3)
     assert figures["plo_dbm"] == pytest.approx(-4.0, abs=1e-3)

@@ -51,7 +51,7 @@ def test_golden_minimum():
 def test_model_library_cards():
     values = {"g1": 0.01, "g3": -0.03, "n": 1.4}
     text = characterise.model_library({"i": values, "q": dict(values, n=1.5)})
-    assert ".subckt iq_core_model rfp rfn vb lo_ip lo_in lo_qp lo_qn if_i if_q vdd gnd" in text
+    assert ".subckt iq_core_model rfp rfn vb lo_ip lo_in lo_qp lo_qn if_i if_q en vdd gnd" in text
     assert "ni rfp rfn vb lo_ip lo_in if_i vdd gnd wasiq_core_i" in text
     assert "nq rfp rfn vb lo_qp lo_qn if_q vdd gnd wasiq_core_q" in text
     assert ".model wasiq_core_q wasiq_core g1=0.01 g3=-0.03 n=1.5" in text
@@ -63,7 +63,7 @@ def test_conv_body_swaps_only_the_core():
     assert "wasiq_model loss_cpl_db" in body
     assert "mixer_core.sp" not in body and "hbt_nodes.inc" not in body
     transistors = bench.conv_body(False)
-    assert "iq_core_model" not in transistors and "xdut rf lo if_i if_q iref vdd 0 wasiq loss" in transistors
+    assert "iq_core_model" not in transistors and "xdut rf lo if_i if_q iref en vdd 0 wasiq loss" in transistors
 
 
 def test_conv_body_two_tone_default():

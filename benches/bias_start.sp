@@ -1,0 +1,58 @@
+wasiq start-up, enable edges, power-down and loss of the reference, LO off
+
+.include ../ip/wasiq.sp
+.include ../ip/iq_core.sp
+.include ../ip/mixer_core.sp
+.include ../ip/bias.sp
+.include ../ip/rf_balun.sp
+.include ../ip/lo_coupler.sp
+.include ../ip/lo_transformer.sp
+.include hbt_nodes.inc
+
+* The supply comes up in 2 ns, with rounded ends, and the enable tied to it
+* through 1 kohm. en falls at 300 ns and rises at 600 ns. The reference is
+* removed at 900 ns with en high, and en falls again at 1200 ns. The supply
+* then falls in 20 ns at 1500 ns and comes back in 20 ns at 1700 ns, the
+* reference and en with it. The DC values are the operating point that the
+* reference is trimmed at.
+vsupply vdd 0 dc {vdd} pwl(0 0 0.2n {0.05*vdd} 1.8n {0.95*vdd} 2n {vdd} 1500n {vdd} 1520n 0 1700n 0 1720n {vdd})
+ven en_drive 0 dc {vdd} pwl(0 0 0.2n {0.05*vdd} 1.8n {0.95*vdd} 2n {vdd} 300n {vdd} 301n 0 600n 0 601n {vdd} 1200n {vdd} 1201n 0 1700n 0 1720n {vdd})
+ren en_drive en 1k
+
+* reference from its own supply, so that vsupply carries the macro alone
+.param iref_open=100u
+vref_supply ref_supply 0 dc {vdd} pwl(0 0 0.2n {0.05*vdd} 1.8n {0.95*vdd} 2n {vdd})
+iref_source ref_supply iref_out dc {iref_open} pwl(0 0 2n {iref_open} 900n {iref_open} 901n 0 1700n 0 1720n {iref_open})
+rref_source iref_out 0 200k
+vref_pin iref_out iref 0
+
+* RF and LO ports terminated, no drive
+rrf rf 0 50
+rlo lo 0 50
+
+xdut rf lo if_i if_q iref en vdd 0 wasiq
+
+* IF loads
+cload_i if_i 0 1p
+rload_i if_i 0 5k
+cload_q if_q 0 1p
+rload_q if_q 0 5k
+
+.options method=gear reltol=1e-4
+.tran 20p 2000n 0 0.5n
+
+.save v(vdd) i(vsupply) v(en) v(xdut.en_core) v(iref) i(vref_pin) v(if_i) v(if_q)
+
+.control
+set filetype=binary
+repeat 2
+  op
+  let iref_trim = @iref_source[dc] + 100u - i(vref_pin)
+  alterparam iref_open = $&iref_trim
+  reset
+end
+run
+write bias_start.raw
+.endc
+
+.end

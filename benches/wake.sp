@@ -1,0 +1,64 @@
+wasiq wake-up: conversion gain after the enable's rising edge
+
+.include ../ip/wasiq.sp
+.include ../ip/iq_core.sp
+.include ../ip/mixer_core.sp
+.include ../ip/bias.sp
+.include ../ip/rf_balun.sp
+.include ../ip/lo_coupler.sp
+.include ../ip/lo_transformer.sp
+
+.param plo=-4
+.param lo_skew_db=3
+.param prf=-40
+
+* open-circuit amplitudes of the 50 ohm sources
+.param rf_amplitude={sqrt(8*50*1e-3*10**(prf/10))}
+.param lo_amplitude={sqrt(8*50*1e-3*10**(plo/10))}
+
+* supply, enable and reference
+* The macro sits in power-down until en rises at 10 ns with a 1 ns edge. The
+* reference is drawn from vdd and trimmed below for exactly 100 uA at the
+* pin, at the operating point that the sources' DC values give.
+vsupply vdd 0 {vdd}
+ven en_drive 0 dc {vdd} pwl(0 0 10n 0 11n {vdd})
+ren en_drive en 1k
+.param iref_open=100u
+iref_source vdd iref_out {iref_open}
+rref_source iref_out 0 200k
+vref_pin iref_out iref 0
+
+* RF at 5.8 GHz
+vrf rf_open 0 dc 0 sin(0 {rf_amplitude} 5.8g)
+rrf rf_open rf 50
+
+* LO at 5.76 GHz, ramped in over 5 ns
+blo lo_open 0 v = lo_amplitude*sin(2*pi*5.76e9*time)*min(time/5e-9, 1)
+rlo lo_open lo 50
+
+xdut rf lo if_i if_q iref en vdd 0 wasiq loss_cpl_db={max(lo_skew_db, 0)} loss_thru_db={max(-lo_skew_db, 0)}
+
+* IF loads
+cload_i if_i 0 1p
+rload_i if_i 0 5k
+cload_q if_q 0 1p
+rload_q if_q 0 5k
+
+.options method=gear reltol=1e-4
+.tran 3p 260n 0 3p
+
+.save v(rf_open) v(en) v(xdut.en_core) v(if_i) v(if_q) i(vref_pin)
+
+.control
+set filetype=binary
+repeat 2
+  op
+  let iref_trim = @iref_source[dc] + 100u - i(vref_pin)
+  alterparam iref_open = $&iref_trim
+  reset
+end
+run
+write wake.raw
+.endc
+
+.end

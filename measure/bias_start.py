@@ -1,0 +1,64 @@
+"""HBT voltages, power-down current and start-up times from the start-up testbench."""
+
+import sys
+
+import numpy as np
+
+from measure import analysis, netlist, rawfile
+from measure.common import MeasureError, main, run_file, vector
+from measure.conv import vce_max
+
+# events of benches/bias_start.sp, s
+EN_FALL = 300e-9
+EN_RISE = 600e-9
+REFERENCE_OFF = 900e-9
+EN_FALL_AGAIN = 1200e-9
+SUPPLY_BACK = 1700e-9
+STOP = 2000e-9
+# the last 100 ns of each state, when it has settled
+POWER_DOWN = (500e-9, 600e-9)
+REFERENCE_LOST = (1100e-9, 1200e-9)
+POWER_DOWN_NO_REFERENCE = (1400e-9, 1500e-9)
+
+
+def first_rise(time, signal, level, after):
+    """First time after 'after' at which the signal crosses level upward, by linear interpolation."""
+    index = np.nonzero((time[1:] > after) & (signal[:-1] < level) & (signal[1:] >= level))[0]
+    if index.size == 0:
+        raise MeasureError(f"no rise through {level:.3g} V after {after * 1e9:.0f} ns")
+    i = index[0]
+    return float(time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i]))
+
+
+def measure(folder):
+    plot = rawfile.read_plot(run_file(folder, "bias_start.raw"), "transient")
+    time = plot.scale
+    if time[-1] < STOP * 0.999:
+        raise MeasureError(f"the run stops at {time[-1] * 1e9:.0f} ns, before {STOP * 1e9:.0f} ns")
+    supply = vector(plot, "v(vdd)")
+    current = -vector(plot, "i(vsupply)")
+    core_enable = vector(plot, "v(xdut.en_core)")
+    half = 0.5 * float(np.max(supply))
+
+    figures = {"vce_max_v": vce_max(plot, netlist.flatten(netlist.run_netlists(folder)))}
+
+    # supply current in each settled state
+    figures["pd_current_ua"] = analysis.average(time, current, *POWER_DOWN_NO_REFERENCE) * 1e6
+    figures["pd_current_ref_on_ua"] = analysis.average(time, current, *POWER_DOWN) * 1e6
+    figures["reference_lost_current_ma"] = analysis.average(time, current, *REFERENCE_LOST) * 1e3
+
+    # pins in power-down with the reference still on
+    figures["iref_pd_v"] = analysis.average(time, vector(plot, "v(iref)"), *POWER_DOWN)
+    outputs = [vector(plot, f"v({name})") for name in ("if_i", "if_q")]
+    window = (time >= POWER_DOWN[0]) & (time <= POWER_DOWN[1])
+    figures["if_pd_mv"] = 1e3 * max(float(np.max(np.abs(output[window]))) for output in outputs)
+
+    # cores released after each supply ramp and after the enable's rising edge
+    figures["core_start_ns"] = first_rise(time, core_enable, half, 0.0) * 1e9
+    figures["core_wake_ns"] = (first_rise(time, core_enable, half, EN_RISE) - EN_RISE) * 1e9
+    figures["core_restart_ns"] = (first_rise(time, core_enable, half, SUPPLY_BACK) - SUPPLY_BACK) * 1e9
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure))
