@@ -3,17 +3,18 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCHES := conv s11 ifbw ifloop noise
+TT_BENCHES := conv s11 ifbw ifloop noise bias_start wake
 
-.PHONY: all build test sim passives plots layout model crossings records lo-sweep ism-band linearity blockers fault-model check pending clean
+.PHONY: all build test sim passives plots layout model crossings records lo-sweep ism-band linearity blockers fault-model reference-range start-lo check pending clean
 
 all: build
 
-# drawn iq_core
+# drawn iq_core and bias
 layout:
-	rm -f build/gds/iq_core.gds
+	rm -f build/gds/iq_core.gds build/gds/bias.gds
 	mkdir -p build/gds
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/iq_core.py
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias.py
 
 # behavioural mixer core
 model:
@@ -69,6 +70,13 @@ blockers: build
 # the model bench on a copy with the CB reference fault applied
 fault-model: build
 	$(PYTHON) runs/fault_model.py cb_reference tt ss_hot > runs/cb_reference_model.md.new && mv runs/cb_reference_model.md.new runs/cb_reference_model.md
+
+# every row with the reference at 90 and 110 uA (over an hour), and the start-up with the LO on (about 30 minutes)
+reference-range: build
+	$(PYTHON) runs/reference_range.py > runs/reference_range.md.new && mv runs/reference_range.md.new runs/reference_range.md
+
+start-lo: build
+	$(PYTHON) runs/start_lo.py > runs/start_lo.md.new && mv runs/start_lo.md.new runs/start_lo.md
 
 pending:
 	@echo "signoff/pending:"

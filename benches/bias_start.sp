@@ -39,9 +39,14 @@ cload_q if_q 0 1p
 rload_q if_q 0 5k
 
 .options method=gear reltol=1e-4
+* The operating point starts from the running state: the start-up timer's
+* node is otherwise left to the solver, which can fail to find it.
+.nodeset v(xdut.xbias.tmr)={vdd} v(xdut.en_core)={vdd} v(xdut.xbias.holdb)=0
 .tran 20p 2000n 0 0.5n
 
 .save v(vdd) i(vsupply) v(en) v(xdut.en_core) v(iref) i(vref_pin) v(if_i) v(if_q)
+* cascode-gate stack, the start-up branch that stays on
+.save @q.xdut.xbias.xdcn.qnpn13g2[ic]
 
 .control
 set filetype=binary

@@ -23,8 +23,7 @@ wasiq conversion gain, I/Q balance, device voltages and power
 vsupply vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 1k
-.param iref_open=100u
-iref_source vdd iref_out {iref_open}
+iref_source vdd iref_out dc 100u
 rref_source iref_out 0 200k
 vref_pin iref_out iref 0
 
@@ -45,6 +44,9 @@ cload_q if_q 0 1p
 rload_q if_q 0 5k
 
 .options method=gear reltol=1e-4
+* The operating point starts from the running state: the start-up timer's
+* node is otherwise left to the solver, which can fail to find it.
+.nodeset v(xdut.xbias.tmr)={vdd} v(xdut.en_core)={vdd} v(xdut.xbias.holdb)=0
 .tran 3p 55n 0 3p
 
 .save v(rf_open) v(lo_open) v(vdd) i(vsupply) v(if_i) v(if_q) i(vref_pin)
@@ -57,8 +59,7 @@ set filetype=binary
 repeat 2
   op
   let iref_trim = @iref_source[dc] + 100u - i(vref_pin)
-  alterparam iref_open = $&iref_trim
-  reset
+  alter @iref_source[dc] = $&iref_trim
 end
 run
 write conv.raw

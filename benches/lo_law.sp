@@ -19,8 +19,7 @@ wasiq quad pair against LO amplitude, each transformer driven from its own fixed
 vsupply vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 1k
-.param iref_open=100u
-iref_source vdd iref_out {iref_open}
+iref_source vdd iref_out dc 100u
 rref_source iref_out 0 200k
 vref_pin iref_out iref 0
 
@@ -49,6 +48,9 @@ cload_q if_q 0 1p
 rload_q if_q 0 5k
 
 .options method=gear reltol=1e-4
+* The operating point starts from the running state: the start-up timer's
+* node is otherwise left to the solver, which can fail to find it.
+.nodeset v(xbias.tmr)={vdd} v(en_core)={vdd} v(xbias.holdb)=0
 .tran 3p 55n 0 3p
 
 .save v(rf_open) v(loi_open) v(loq_open) v(if_i) v(if_q) i(vref_pin)
@@ -59,8 +61,7 @@ set filetype=binary
 repeat 2
   op
   let iref_trim = @iref_source[dc] + 100u - i(vref_pin)
-  alterparam iref_open = $&iref_trim
-  reset
+  alter @iref_source[dc] = $&iref_trim
 end
 run
 write lo_law.raw

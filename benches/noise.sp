@@ -10,8 +10,7 @@ wasiq noise figure estimate with the quad held switched
 vsupply vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 1k
-.param iref_open=100u
-iref_source vdd iref_out {iref_open}
+iref_source vdd iref_out dc 100u
 rref_source iref_out 0 200k
 vref_pin iref_out iref 0
 
@@ -50,6 +49,9 @@ cload_q if_q 0 1p
 rload_q if_q 0 5k
 
 .options method=gear reltol=1e-4
+* The operating point starts from the running state: the start-up timer's
+* node is otherwise left to the solver, which can fail to find it.
+.nodeset v(xbias.tmr)={vdd} v(en_core)={vdd} v(xbias.holdb)=0
 
 * nf_dsb_db adds the ideal-switch SSB penalty (pi^2/4, 3.9 dB) to this held-switched NF, 3 dB above an
 * ideal switch's DSB figure to cover quad switching noise. The balun is not here, so its loss is not counted.
@@ -58,8 +60,7 @@ set filetype=binary
 repeat 2
   op
   let iref_trim = @iref_source[dc] + 100u - i(vref_pin)
-  alterparam iref_open = $&iref_trim
-  reset
+  alter @iref_source[dc] = $&iref_trim
 end
 op
 write noise_op.raw i(lreturn_p)

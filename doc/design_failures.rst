@@ -47,7 +47,7 @@ gave four times the movement of none. The stoppers were removed and the quads'
 common mode is now damped by 100 ohm in each center-tap feed. The CB units run
 at 1.4 iref, with their degeneration raised to 357 ohm to keep the match, and
 the layout keeps each emitter node near 12.5 fF. The movement from 180 to
-670 mV at ss_hot fell to about 10 degrees.
+670 mV at ss_hot fell to 8.3 degrees on the extracted core (runs/lo_law.md).
 
 Two-unit quads at the old current
 ---------------------------------
@@ -80,7 +80,10 @@ stayed within 0.05 dB of a 1 ps run, and the bench moved to 6 ps. A CI run
 then showed the phase error at +1 dBm growing from about 4 to 6 degrees at
 typical. At +1 dBm the Q gain moves by 0.076 dB already at 3 ps, because the
 faster LO edges need finer steps. The convergence run now covers -7, -4 and
-+1 dBm, and the bench uses 2 ps, the largest step within 0.05 dB at all three.
++1 dBm. On the schematic it chose 2 ps, the largest step within 0.05 dB at
+all three. After the repairs of the quad's common mode the run was made again
+at tt and ss_hot on the extracted core, and 3 ps stays within 0.02 dB of 1 ps
+there, so the bench now uses 3 ps (runs/conv_timestep.md).
 
 LO transformer tuned on the secondary
 -------------------------------------
@@ -157,3 +160,70 @@ lone model instance ran. The all-pass now has a fixed time constant, 90
 degrees at 5.76 GHz, and the phase term mixes the LO with that quadrature
 copy by its cosine and sine, which involves no reactive term that depends
 on a voltage.
+
+Base bias released before the mirrors turned off
+------------------------------------------------
+
+The first power-down sank the reference and pulled vb down as soon as en fell,
+while the cores' mirrors were still released. With their CB current gone and
+their mirrors still on, the quad collectors rose to the PMOS diode's
+zero-current level while the tails stayed up, and the quads read 1.57 V at
+ff_cold for a few ns after en fell (schematic, first start-up deck in a
+scratch folder). The cores must be off before their current goes. The
+reference is now sunk only once holdb has risen, through two NMOS in series
+(one on enb, one on holdb), and vb falls through a weak hold, so the mirrors
+are off within a few ns and vb takes tens of ns.
+
+Mirror gates pulled up through the diode connection
+---------------------------------------------------
+
+With the reference removed and en still high the quads carry no current and
+their collectors sit at the PMOS diode's zero-current level. When en then fell,
+the gate pull-up in each core turned on before the diode-connection switch had
+opened, lifted d through it, and the quads read 1.51 V at ff_cold. The pull-up
+now takes its gate from enl, the enable delayed by two inverters, so the
+diode connection is open before the gates rise. The same case reads 1.41 V
+after the change (schematic, ff_cold).
+
+Start-up timer released by a slow inverter
+------------------------------------------
+
+During a 2 ns supply ramp with en tied high, holdb lagged the supply because
+the first inverter after the timer had a weak PMOS (0.5 by 2 um, chosen to
+limit the crowbar current while the timer node rises slowly). en_core then
+followed the supply for about 10 ns, the cores ran before the taps were up,
+and the quads reached 1.94 V at ff_hot. The PMOS of that inverter is now 2 by
+0.5 um, so holdb follows the ramp, and the long NMOS alone limits the
+crossing current. The timer's delay grew by the higher threshold, which the
+timer capacitor absorbs.
+
+Center taps approaching their level through the divider
+-------------------------------------------------------
+
+While the taps charge, the NMOS sink pulls the tap node below its divider
+level, because the diodes carry no current yet. Once the diodes conduct, each
+tap can only follow the tap node, and the tap node moves with the divider's
+7 kohm against about 4.4 pF, a 32 ns time constant. That tail, not the tap
+current, held the cores' release back to 95 to 115 ns after en rose, with
+the base bias still to come. A quarter-value divider is now
+switched in parallel until en_core rises. It costs current only during the
+wake-up and brings the taps to their level about 25 ns after en rises.
+
+Cascode gate of two Vbe starves the copy when hot
+-------------------------------------------------
+
+The first NMOS cascode in place of the copy's drop resistor took its gate
+from two stacked diodes. At ss_hot that gate sat at 1.21 V, the copy's
+collector at 0.30 V, and the copy saturated. It drew extra base current from
+the reference node, and the CB units fell to 115 uA, 1.15 times the reference
+against 1.40 at tt. One of the two diodes is now a diode-connected sg13_hv
+PMOS, whose threshold tracks the cascode's own, and the copy keeps 0.4 V or
+more at every corner.
+
+Convergence at the corner of a 2 ns ramp
+----------------------------------------
+
+The start-up bench stopped with "timestep too small" at the end of the 2 ns
+supply ramp at ff_cold, in the follower of the I core, as the ramp's corner
+met the cores' first response. The ramp now has rounded ends (5 and 95
+percent of the supply 0.2 ns from each end), as a regulator's output has.

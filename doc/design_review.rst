@@ -11,6 +11,15 @@ its netlists and by runs that its own benches did not make (crossings,
 mismatch at 105 C, finer time steps, two-tone and blocker runs). Those
 findings are W1 to W7 at the end of the table.
 
+The drawn converter (iq_core drawn and extracted, the model and the
+datasheet) was reviewed a third time, by reading and by runs its benches did
+not make: supply ramps, the reference removed, mismatch at the crossed 105 C
+corners and the LO port loaded with the core's characterised admittance.
+Those findings are V1 to V8. The plan for the start-up, power-down and drawn
+LO network was then read against them, which gave S1 to S5. V3, V6, S4 and
+S5 concern the LO network and stand open until it is drawn; they are listed
+in signoff/pending.
+
 The status column says what stands today. "CI" means the check runs on every
 landing; "recorded" means a run outside CI whose result is kept under runs/.
 
@@ -39,8 +48,9 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
      - serious
      - Each CB device is built from separately written degenerated unit
        instances.
-     - Row iq_gain_diff_mismatch (10 samples) in CI. runs/mismatch_30.md
-       gives an I/Q gain sigma of 0.13 dB over 30 samples at typical.
+     - Row iq_gain_diff_mismatch (10 samples) in CI. runs/mismatch_30_tt.md
+       gives an I/Q gain sigma of 0.10 dB over 30 samples at typical on the
+       extracted core, and runs/mismatch_30_ss_hot.md 0.11 dB at ss_hot.
    * - R3
      - With open transformer secondaries the LO reaches the coupler's
        isolated-port termination, whose rppd spread turns into 1.3 to 4.3
@@ -86,7 +96,7 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
        (0.18 dB). At ss_hot the faulted core's IF phase moves by 44 degrees
        over the LO range, the model's phase law cannot follow it, and the
        model bench stops. The circuit fault that moves a model figure is
-       center_tap_decap, caught by model_gain_agreement. CI.
+       secondary_load, caught by model_gain_agreement (V7). CI.
    * - R7
      - The CPU budget left out the faults and the model's two-tone run, so
        CI would land near 30 to 35 minutes.
@@ -194,8 +204,9 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
        ff_hot).
      - minor
      - None in the circuit. The single-ended, DC-coupled output follows the
-       mirror diode, and the receiver can reject the beat as common mode
-       between I and Q. The datasheet must state it.
+       mirror diode, which follows the quads' common-mode current. The
+       datasheet must state it, and as V5 found, the receiver cannot reject
+       it as common mode.
      - No row. The datasheet states it, with the IIP2 of the extracted
        core from runs/blockers.md (recorded): +22.1 dBm at tt and
        +14.9 dBm at ff_hot on the worse channel, the beat equal on both
@@ -217,3 +228,117 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
        fails an earlier start). The model's block runs force the LO at the
        pins from their own operating point and fit from 10 ns, 0.006 dB
        and 0.02 degree from a 30 to 55 ns fit at tt.
+
+   * - V1
+     - The conv bench with its supply ramped from 0 in 2 or 20 ns: every quad
+       HBT sits at 2.17 V (tt) to 2.42 V (ff_hot) for about 45 ns, because vb
+       turns the CB units on in a few ns while each center tap charges 1.9 pF
+       from 35 uA.
+     - serious
+     - The order is center taps before the quad collectors (S2). A start-up
+       timer in bias holds the cores' enable, en_core, until the taps are up;
+       until then the mirrors are off and d and o follow the taps through the
+       quads' base-collector junctions. vb is held too, and a boost divider
+       brings the taps to their level in about 25 ns.
+     - bias_start at every corner, in CI twice: the locked row bias_vce in
+       signoff/bias.toml and the own row start_up_vce in signoff/wasiq.toml
+       (supply ramps of 2 and 20 ns, LO off; @@V1CI). With the LO at +1 dBm
+       the ramps are recorded in runs/start_lo.md (make start-lo, @@V1LO).
+   * - V2
+     - The reference removed at -4 dBm LO: the macro still draws 3.7 to
+       5.8 mW, the IF outputs sit at 1.2 to 1.6 V, and an HBT reaches 1.71 V
+       (tt) to 2.01 V (ff_hot). Removing the reference was the only way to
+       turn the macro off.
+     - serious
+     - An en pin. With en low, bias sinks the reference, turns the replica,
+       divider and tap currents off, and holds vb and the taps, and each core
+       opens its mirror, holds d and o, and cuts the follower's collector
+       (S1). With en high and the reference removed the macro stays safe,
+       but draws current; the datasheet says so.
+     - Own rows power_down_current (at most 10 uA with en low and the
+       reference off) and wake_up (at most 200 ns) at every corner, and
+       bias_start's removal of the reference with en high, all in CI
+       (@@V2CI).
+   * - V4
+     - Each bench's 200 kohm across its 100 uA source added
+       (vdd - V(iref))/200 kohm, so the reference ran at 106.8 to 109.7 uA
+       and the CB units at 1.30 times the current an integrator's 100 uA
+       would give.
+     - minor
+     - The 200 kohm now returns to gnd and every bench and the model's
+       characterisation trim the source at the corner's operating point for
+       exactly 100 uA at the pin. The reference and copy units were retrimmed
+       (660 ohm, 5.1 um of rppd) for 140 uA a CB unit at tt.
+     - Own row reference_current (99.9 to 100.1 uA) at every corner in CI
+       (@@V4CI). runs/reference_range.md (make reference-range) runs every
+       row at 90 and 110 uA at the five corners (@@V4REC).
+   * - V5
+     - The datasheet said the receiver could reject the blocker beat as I/Q
+       common mode. A low-IF receiver forms I + jQ, so a beat equal and in
+       phase on I and Q puts half its power in the wanted sideband.
+     - minor
+     - The sentence is withdrawn. The datasheet states the in-band
+       interference, 3 dB below the beat referred to the input on either
+       channel.
+     - Datasheet, from runs/blockers.md (@@V5REC).
+   * - V7
+     - CI took 34 minutes against its 30 minute aim, 14 of them the reruns of
+       center_tap_decap, whose oscillating quads slow every transistor conv
+       run to about 6 minutes.
+     - minor
+     - center_tap_decap is replaced by secondary_load: the LO transformer's
+       secondary load written from one end of the secondary to gnd. The
+       model takes no bias from its LO pins, so it keeps its gain while the
+       transistors lose their quad bias; no run slows down.
+     - Planted fault secondary_load, caught by model_gain_agreement at every
+       corner in CI (@@V7CI). CI's wall time is in the README.
+   * - V8
+     - Stale statements: R2 cited a record that does not exist under that
+       name (and 0.13 dB, now 0.10), the design failures named a 2 ps conv
+       step and a 10 degree phase movement, the datasheet said both quads are
+       fully switched at -7 dBm, and the README called the CB array a mirror
+       image.
+     - minor
+     - R2 names runs/mismatch_30_tt.md and its 0.10 dB. The design failures
+       give the 3 ps step and 8.3 degrees. The datasheet says the weak quad's
+       gain still rises by 0.59 dB from 180 to 260 mV at ss_hot. The README
+       says the Q units of the CB array are flipped, not mirrored.
+     - Reading; no run needed.
+   * - S1
+     - en low in bias alone at 2.7 V: the PMOS mirror, Rf and the follower
+       bias themselves (1.5 to 2.2 mA), and with the IF pulled to 0 V the
+       follower's emitter-collector sees 2.3 to 2.5 V.
+     - serious
+     - Each mixer core takes en: the diode connection of its mirror opens
+       (a 60 um PMOS and 30 um NMOS switch) and the gates are pulled to vdd,
+       weak holds take d and o to gnd, and a series PMOS above the follower's
+       collector diode opens while an NMOS pulls the diode's emitter down. On
+       wake-up the follower's switch turns on about 10 ns after the mirror,
+       once o has risen, and it turns off at once. iq_core is drawn again
+       with these devices.
+     - bias_start and power_down_current as for V1 and V2. The IF outputs
+       read @@S1IF in power-down.
+   * - S2
+     - A 2 ns ramp to 2.7 V at ff_hot with vb held back: the quad collectors
+       follow vdd through the PMOS diode while each emitter node floats near
+       its base, so the quads start at 2.2 to 2.4 V until the tap reaches
+       about 0.85 V.
+     - serious
+     - The quad collectors are held until the taps are up (V1). A strong hold
+       on d and o would clamp the taps at one base-collector drop, so the
+       holds carry about 1 uA and d and o rise with the taps. The timer's
+       current copies the tap current and its capacitor is a fraction of the
+       taps', so its delay follows their charge time over corner. The tap
+       decoupling stays returned to gnd.
+     - bias_start as for V1, and wake_up. lo_common_mode_stability at every
+       corner in CI (@@S2CM).
+   * - S3
+     - The bias copy's Vce is the replica voltage less its current times
+       8.44 kohm, so with vb held, en low or the reference absent it reads
+       1.7 V (tt) to 2.0 V (ff_hot).
+     - serious
+     - An sg13_hv NMOS cascode replaces the drop resistor. Its gate is one
+       Vbe and one PMOS Vsg, at most 1.5 V plus a threshold in every state,
+       and it is off with en low. The replica and divider are switched by en.
+     - bias_vce in signoff/bias.toml covers xcopy with the extracted bias
+       (@@S3CI).

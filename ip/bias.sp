@@ -3,11 +3,11 @@
 .subckt bias iref en vb vlo_i vlo_q en_core vdd gnd
 
 * reference unit
-* The CB units copy it at 1.4 times its current: iref drops 54 mV on 695 ohm
+* The CB units copy it at 1.4 times its current: iref drops 66 mV on 660 ohm
 * here, a unit's 140 uA drops 50 mV on 357 ohm, and the unit's Vbe is higher
 * by Vt ln 1.4.
 xref iref iref degref gnd npn13G2 Nx=1 $ same device as a CB unit
-xrref degref gnd gnd rppd w=2u l=5.1u b=0 $ trimmed for 140 uA a unit at 100 uA in conv, typical
+xrref degref gnd gnd rppd w=2u l=5.1u b=0 $ 660 ohm, trimmed for 140 uA a unit at tt
 
 * CB base
 * vb is held at gnd until the center taps are up, because CB current with the
@@ -31,7 +31,7 @@ xdcn casm casm gnd gnd npn13G2 Nx=1
 * load replica and divider
 * The replica runs near the load diode's current density, so the tap sits
 * at about 0.43 of the load's diode node over supply and corner.
-xprep replica replica vdd vdd sg13_hv_pmos w=50u l=0.5u ng=4 as=10.5e-12 ad=9.5e-12 ps=58e-6 pd=52e-6 $ quarter of xpd
+xprep replica replica vdd vdd sg13_hv_pmos w=50u l=0.5u ng=8 as=11.4e-12 ad=9.5e-12 ps=66.1e-6 pd=53e-6 $ quarter of xpd
 xrtop replica divm gnd rppd w=1u l=64u b=0 $ with xrbot, tap at 0.43 of the replica
 xrbot tap divb gnd rppd w=1u l=50u b=0 $ about 13 kohm
 xdivt divm en tap gnd sg13_hv_nmos w=40u l=0.5u ng=8 as=7.65e-12 ad=6.8e-12 ps=49.7e-6 pd=40.7e-6 $ 30 ohm, 0.1 percent of the divider
@@ -39,19 +39,21 @@ xdivb divb en gnd gnd sg13_hv_nmos w=40u l=0.5u ng=8 as=7.65e-12 ad=6.8e-12 ps=4
 xctap tap gnd cap_cmim w=20u l=20u $ 0.6 pF
 
 * divider boost while the taps charge
-* A quarter-value divider in parallel until en_core rises. Without it the taps
-* approach their level with the divider's 7 kohm against 4.4 pF, about 32 ns.
-xrtopw replica divmw gnd rppd w=1u l=16u b=0
+* A divider of about a quarter the value in parallel until en_core rises.
+* Without it the taps approach their level with the divider's 7 kohm against
+* 4.4 pF, about 32 ns. Its ratio is higher because its current lowers the
+* replica, so that the taps stand near their final level when the cores start.
+xrtopw replica divmw gnd rppd w=1u l=8u b=0
 xboostt divmw holdb divm gnd sg13_hv_nmos w=10u l=0.5u ng=2 as=2.55e-12 ad=1.7e-12 ps=15.7e-6 pd=10.7e-6
-xrbotw tap divbw gnd rppd w=1u l=12.5u b=0
+xrbotw tap divbw gnd rppd w=1u l=20.5u b=0
 xboostb divbw holdb divb gnd sg13_hv_nmos w=10u l=0.5u ng=2 as=2.55e-12 ad=1.7e-12 ps=15.7e-6 pd=10.7e-6
 
 * diode currents and their return from the tap
 * The NMOS sink takes the two diode currents back out of the tap, so the
 * divider ratio alone sets the tap.
-xpsi ct_i replica vdd vdd sg13_hv_pmos w=12.5u l=0.5u ng=1 as=4.25e-12 ad=4.25e-12 ps=26.7e-6 pd=26.7e-6 $ about 35 uA
-xpsq ct_q replica vdd vdd sg13_hv_pmos w=12.5u l=0.5u ng=1 as=4.25e-12 ad=4.25e-12 ps=26.7e-6 pd=26.7e-6 $ as xpsi
-xpsn nref replica vdd vdd sg13_hv_pmos w=12.5u l=0.5u ng=1 as=4.25e-12 ad=4.25e-12 ps=26.7e-6 pd=26.7e-6 $ as xpsi
+xpsi ct_i replica vdd vdd sg13_hv_pmos w=12.5u l=0.5u ng=2 as=4.25e-12 ad=2.38e-12 ps=26.4e-6 pd=13.3e-6 $ about 35 uA
+xpsq ct_q replica vdd vdd sg13_hv_pmos w=12.5u l=0.5u ng=2 as=4.25e-12 ad=2.38e-12 ps=26.4e-6 pd=13.3e-6 $ as xpsi
+xpsn nref replica vdd vdd sg13_hv_pmos w=12.5u l=0.5u ng=2 as=4.25e-12 ad=2.38e-12 ps=26.4e-6 pd=13.3e-6 $ as xpsi
 xnref nref nref gnd gnd sg13_hv_nmos w=10u l=1u ng=2 as=2.1e-12 ad=1.9e-12 ps=14e-6 pd=12e-6 $ long channel for matching
 xnsink tap nref gnd gnd sg13_hv_nmos w=20u l=1u ng=4 as=4.2e-12 ad=3.8e-12 ps=28e-6 pd=24e-6 $ twice xnref, both diode currents
 
@@ -73,7 +75,7 @@ xrctq ct_q vlo_q gnd rppd w=2u l=0.5u b=0
 * It releases the cores once the taps are up. Its current is a copy of the
 * tap current and its capacitor a fraction of theirs, so the delay follows the
 * taps' charge time over corner, about 1.5 times it.
-xptmr tmr replica vdd vdd sg13_hv_pmos w=2.5u l=0.5u ng=1 as=0.85e-12 ad=0.85e-12 ps=5.68e-6 pd=5.68e-6 $ a fifth of xpsi
+xptmr tmr replica vdd vdd sg13_hv_pmos w=2.5u l=0.5u ng=4 as=0.66e-12 ad=0.48e-12 ps=5.87e-6 pd=4.02e-6 $ a fifth of xpsi
 xctmr tmr gnd cap_cmim w=18u l=18u $ 0.5 pF
 xtmrr tmr enb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 

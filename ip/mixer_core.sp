@@ -71,6 +71,8 @@ xrpd if gnd gnd rppd w=1u l=10u b=0 $ 2.6 kohm, 0.3 mA at typical
 * d and o fall to gnd through the holds and the quads see no voltage. The
 * gates are pulled up only after the diode connection has opened, or the
 * pull-up would lift d through it while the quads carry no current. The
+* switch is wide because its resistance with the 0.9 pF of mirror gates adds
+* a pole to the IF path, about 370 MHz at ss_cold at a third of this width. The
 * holds are weak because the quad bases pull d and o up through the
 * base-collector diodes while the center taps charge: a strong hold would
 * clamp the taps at one diode drop.
@@ -78,8 +80,8 @@ xinvp enb en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.
 xinvn enb en gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 xlatep enl enb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ enl, en delayed by two stages
 xlaten enl enb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-xdsp g enb d vdd sg13_hv_pmos w=20u l=0.5u ng=2 as=5.1e-12 ad=3.4e-12 ps=30.7e-6 pd=20.7e-6 $ diode connection, high d
-xdsn g en d gnd sg13_hv_nmos w=10u l=0.5u ng=2 as=2.55e-12 ad=1.7e-12 ps=15.7e-6 pd=10.7e-6 $ diode connection, low d
+xdsp g enb d vdd sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4e-12 ad=11.4e-12 ps=82.9e-6 pd=62.3e-6 $ diode connection, high d
+xdsn g en d gnd sg13_hv_nmos w=30u l=0.5u ng=6 as=7.2e-12 ad=5.7e-12 ps=42.9e-6 pd=32.3e-6 $ diode connection, low d
 xgoff g enl vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 xhd d enb gnd gnd sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 $ about 1 uA
 xho o enb gnd gnd sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6

@@ -13,7 +13,7 @@ if os.path.exists(OUTPUT):
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 
 LAYERS = {
-    "activ": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "activ": (1, 0), "psd": (14, 0), "tgo": (44, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
     "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
     "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
 }
@@ -54,7 +54,10 @@ def side_wire(layer, s, points, width=0.3):
 
 
 def via(x, y, low, high, pad=0.39):
-    """A stack of single vias from metal low to metal high, with square landing pads."""
+    """A stack of single vias from metal low to metal high, with square landing pads.
+
+    pad sizes the end pads; the pads in between keep 0.39 um for the minimum metal area.
+    """
     for level in range(METALS.index(low), METALS.index(high)):
         if VIAS[level] == "tv1":
             rect("tv1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
@@ -63,8 +66,9 @@ def via(x, y, low, high, pad=0.39):
             continue
         rect(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         for metal in (METALS[level], METALS[level + 1]):
+            size = pad if metal in (low, high) else max(pad, 0.39)
             if metal != "tm1":
-                rect(metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+                rect(metal, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def side_via(s, u, y, low, high, pad=0.39):
@@ -76,17 +80,19 @@ def label(layer, text, x, y):
     top.shapes(layout.layer(number, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
-def placement(s, u, y, flip=False):
-    """Local (lx, ly) lands on (s * (u + lx), y +- ly)."""
-    if s > 0:
+def placement(s, u, y, flip=False, turn=False):
+    """Local (lx, ly) lands on (s * (u + lx), y +- ly), or with turn on (s * (u + ly), y + lx)."""
+    if turn:
+        rotation = db.DTrans.M45 if s > 0 else db.DTrans.R90
+    elif s > 0:
         rotation = db.DTrans.M0 if flip else db.DTrans.R0
     else:
         rotation = db.DTrans.R180 if flip else db.DTrans.M90
     return db.DCplxTrans(db.DTrans(rotation, db.DVector(s * u, y)))
 
 
-def place(cell, s, u, y, flip=False):
-    top.insert(db.DCellInstArray(cell.cell_index(), placement(s, u, y, flip)))
+def place(cell, s, u, y, flip=False, turn=False):
+    top.insert(db.DCellInstArray(cell.cell_index(), placement(s, u, y, flip, turn)))
 
 
 pcells = {}
@@ -100,6 +106,40 @@ def pcell(name, **params):
             raise RuntimeError(f"SG13_dev has no PCell {name}: is KLAYOUT_PATH set to the kit's klayout folder?")
         pcells[key] = cell
     return pcells[key]
+
+
+# thick-oxide MOS from the kit's PCells
+# Fingers are drawn upright from (u, y): diffusion strip k sits at u + 0.15 + 0.88 k and
+# gate g at u + 0.59 + 0.88 g. A turned device runs its channel up the page instead.
+
+def mosfet(kind, s, u, y, w, l, ng=1, turn=False):
+    place(pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng)), s, u, y, turn=turn)
+
+
+def strip_at(u, k):
+    return u + 0.15 + 0.88 * k
+
+
+def gate_at(u, g):
+    return u + 0.59 + 0.88 * g
+
+
+def gate_bar(s, u, y_edge, ng, side):
+    """Poly bar, contacts and Metal1 across all gates, past the diffusion edge at y_edge (side = +1 above)."""
+    y = y_edge + side * 0.33
+    x1, x2 = gate_at(u, 0) - 0.25, gate_at(u, ng - 1) + 0.25
+    side_rect("poly", s, x1, y - 0.15, x2, y + 0.15)
+    for g in range(ng):
+        side_rect("cont", s, gate_at(u, g) - 0.08, y - 0.08, gate_at(u, g) + 0.08, y + 0.08)
+    side_rect("m1", s, x1, y - 0.13, x2, y + 0.13)
+    return y
+
+
+def poly_contact(s, u, y, width=0.34, height=0.5):
+    """Contact on a poly shape drawn by the caller, with a Metal1 pad and a Via1 to Metal2."""
+    side_rect("cont", s, u - 0.08, y - 0.08, u + 0.08, y + 0.08)
+    side_rect("m1", s, u - width / 2, y - height / 2, u + width / 2, y + height / 2)
+    side_via(s, u, y, "m1", "m2", pad=0.29)
 
 
 # kit npn13G2, copied from the fixed cells of the PDK
@@ -171,7 +211,7 @@ QUAD_ROW = 3.9          # quad rows at +-QUAD_ROW, bases facing the middle
 ROW0 = 11.4             # first CB row above (p) and below (n) the quads
 PITCH = 7.4             # CB row pitch
 ROWS = 6                # CB rows per half
-BUS = 7.2               # ep and en buses on Metal4, one each side of the array
+BUS = 7.2               # tailp and tailn buses on Metal4, one each side of the array
 FAR_TAP = 2.1           # collector taps that cross the other column, off the row's middle
 RPPD = 8.5              # inner edge of the degeneration resistors
 RCB_L = 2.48            # degeneration resistor length
@@ -180,7 +220,8 @@ LO_Y = 1.2              # LO lines at +-LO_Y on Metal3
 TOP_Y = ROW0 + PITCH * (ROWS - 1) + 6.6
 BAR_Y = TOP_Y - 1.0     # rfp bar (rfn at -BAR_Y) on Metal3
 GND_BAR = BAR_Y - 1.4   # gnd bars across the array on Metal1
-VDD_Y = TOP_Y + 2.5     # vdd rail on Metal4
+VDD_Y = TOP_Y + 5.2     # vdd rail on Metal4, above the hold devices
+EN_Y = TOP_Y + 6.3      # en rail on Metal4, shared by both cores
 SIDE = 13.4             # the side blocks start this far beyond the quad's outer column
 O_RISER = SIDE + 14.0   # o up to the load on Metal2
 D_RISER = SIDE + 14.6   # d up to the load on Metal4
@@ -194,10 +235,10 @@ DIODE = SIDE + 27.1     # follower's collector diode
 # We draw the array as a two-column checkerboard. Every row holds one I and one Q
 # unit, and the rows alternate which of them takes the left column, so both channels
 # share the array's centroid in x and y. The p units sit above the quads and the n
-# units below, so each of ep and en runs on its own side and only over one half of
-# the array. A single column would double that run, and a common-centroid block
-# would take each channel's wiring across the other's. I units stand upright and Q
-# units upside down, so that the collector taps of a row never cross each other.
+# units below, so each of tailp and tailn runs on its own side and only over one
+# half of the array. A single column would double that run, and a common-centroid
+# block would take each channel's wiring across the other's. I units stand upright
+# and Q units upside down, so that the collector taps of a row never cross each other.
 
 for half, polarity in ((1, "p"), (-1, "n")):
     units = {"I": 0, "Q": 0}
@@ -242,7 +283,7 @@ for half, polarity in ((1, "p"), (-1, "n")):
     wire("m3", [(-RF_RAIL, half * BAR_Y), (RF_RAIL, half * BAR_Y)], 0.6)
     label("m3", "rf" + polarity, 0, half * BAR_Y)
 
-    # ep or en buses of both channels
+    # tailp or tailn buses of both channels
     for s in (-1, 1):
         wire("m4", [(s * BUS, half * QUAD_ROW), (s * BUS, half * reach[s])])
 
@@ -259,14 +300,201 @@ wire("m4", [(-EDGE, VDD_Y), (EDGE, VDD_Y)], 0.6)
 label("m4", "vdd", 0, VDD_Y)
 
 
+# power-down floorplan, in um
+# The enable logic, the switch and the holds fill the column between the CB array's
+# rf rails and the load's risers, more than 5 um from the tailp and tailn buses.
+HOLD_Y = 8.6            # holds and xfdn stand on the quad ring from here
+HOLD_D, HOLD_O = 13.2, 14.5
+GND_TRUNK = 16.4
+FDN = 17.8
+TRACK_VDD, TRACK_EN, TRACK_ENB, TRACK_ENL = 18.05, 19.0, 19.65, 20.3   # Metal3 up the column
+CELL_N = 9.0            # inverter NMOS row, PMOS 2.4 um higher
+FUP, INV, LATE = 20.0, 22.0, 24.0
+SWITCH = 20.5           # diode-connection switch, NMOS below and PMOS above on shared strips
+SWITCH_N, SWITCH_P = 24.0, 31.1
+GOFF, GOFF_Y = 17.9, 34.67      # gate pull-up, left of the switch under the vdd track
+MIRROR_Y = 36.0
+G_Y = MIRROR_Y - 0.33   # mirror gate bar, and g on Metal3 to the switch
+O_HOLD_Y, D_HOLD_Y = 58.2, 59.13
+FSW_Y = 8.75            # fsw under the follower to xfsw and xfcoff on Metal3
+FSW, FSW_Y0 = SIDE + 34.2, 11.0
+FCOFF, FCOFF_Y0 = SIDE + 31.1, 14.0
+
+
+def inverter(s, u, p_width, nmos=True):
+    """A 1 um NMOS at CELL_N and a PMOS above it on one poly gate, drains joined."""
+    p_bottom = CELL_N + 2.4
+    if nmos:
+        mosfet("nmosHV", s, u, CELL_N, 1, 0.5)
+        side_rect("m1", s, strip_at(u, 0) - 0.08, 7.0, strip_at(u, 0) + 0.08, CELL_N)
+    mosfet("pmosHV", s, u, p_bottom, p_width, 0.5)
+    side_rect("poly", s, gate_at(u, 0) - 0.25, CELL_N + 1.0, gate_at(u, 0) + 0.25, p_bottom)
+    poly_contact(s, gate_at(u, 0), CELL_N + 1.7, width=0.32)
+    side_rect("m1", s, strip_at(u, 1) - 0.08, CELL_N if nmos else p_bottom, strip_at(u, 1) + 0.08, p_bottom + p_width)
+    side_rect("m1", s, strip_at(u, 0) - 0.08, p_bottom + p_width, strip_at(u, 0) + 0.08, CELL_N + 6.0)
+
+
+def draw_power_down(s):
+    """Enable inverters, the mirror's diode-connection switch, gate pull-up and the d and o holds."""
+
+    # holds on d and o
+    # The 50 um channels are drawn turned, standing on the quad ring, which takes
+    # their sources. Their drains reach o and d above the top of the load.
+    length = 50.68
+    for u in (HOLD_D, HOLD_O):
+        mosfet("nmosHV", s, u, HOLD_Y, 0.5, 50, turn=True)
+        side_rect("m1", s, u, 7.0, u + 0.5, HOLD_Y + 0.23)
+    side_rect("poly", s, HOLD_D + 0.6, 12.2, HOLD_O - 0.1, 12.8)
+    poly_contact(s, (HOLD_D + HOLD_O + 0.5) / 2, 12.5)
+    side_via(s, HOLD_D + 0.25, D_HOLD_Y, "m1", "m4")
+    side_wire("m4", s, [(HOLD_D + 0.25, D_HOLD_Y), (D_RISER, D_HOLD_Y), (D_RISER, MIRROR_Y + 13.7)])
+    side_rect("m1", s, HOLD_O, O_HOLD_Y - 0.15, HOLD_O + 0.5, HOLD_Y + length - 0.07)
+    side_via(s, HOLD_O + 0.25, O_HOLD_Y, "m1", "m2", pad=0.29)
+    side_wire("m2", s, [(HOLD_O + 0.25, O_HOLD_Y), (O_RISER, O_HOLD_Y), (O_RISER, MIRROR_Y + 13.05)])
+
+    # gnd trunk with substrate ties for the NMOS devices
+    side_wire("m1", s, [(GND_TRUNK, 7.0), (GND_TRUNK, 55.5)])
+    for y in (21.5, 39.5, 54.5):
+        place(pcell("ptap1", w="1u", l="1u"), s, GND_TRUNK - 0.5, y - 0.5)
+
+    # follower switch driver: xfdn upright, its drain at the bottom
+    mosfet("nmosHV", s, FDN, HOLD_Y, 0.5, 20, turn=True)
+    top_end = HOLD_Y + 20.68
+    side_rect("m1", s, GND_TRUNK - 0.15, top_end - 0.36, FDN + 0.5, top_end - 0.1)
+    side_rect("poly", s, FDN + 0.4, 19.7, TRACK_EN + 0.3, 20.3)
+    side_rect("cont", s, TRACK_EN - 0.08, 19.92, TRACK_EN + 0.08, 20.08)
+    side_via(s, TRACK_EN, 20.0, "m1", "m3")
+    side_via(s, FDN + 0.25, FSW_Y, "m1", "m3", pad=0.29)
+
+    # enable inverters and xfup
+    # One ThickGateOx region covers the row and the foot of xfdn, because separate
+    # regions would sit closer than TGO.e allows. One NWell takes the PMOS, tied to
+    # vdd above them.
+    inverter(s, FUP, 1.0, nmos=False)
+    inverter(s, INV, 2.0)
+    inverter(s, LATE, 2.0)
+    side_rect("tgo", s, FDN - 0.52, CELL_N - 0.52, LATE + 1.8, CELL_N + 5.02)
+    side_rect("nwell", s, FUP - 0.62, CELL_N + 1.78, LATE + 1.8, CELL_N + 6.74)
+    place(pcell("ntap1", w="5u", l="1u"), s, FUP, CELL_N + 5.5)
+    side_wire("m1", s, [(TRACK_VDD, CELL_N + 6.0), (LATE + 1.18, CELL_N + 6.0)])
+
+    # en to xfdn, xfup, the first inverter and the NMOS switch
+    side_wire("m3", s, [(TRACK_EN, CELL_N + 1.7), (TRACK_EN, EN_Y)])
+    side_via(s, TRACK_EN, EN_Y, "m3", "m4")
+    side_via(s, TRACK_EN, CELL_N + 1.7, "m2", "m3")
+    side_wire("m2", s, [(TRACK_EN, CELL_N + 1.7), (gate_at(INV, 0), CELL_N + 1.7)])
+    side_via(s, TRACK_EN, SWITCH_N - 0.33, "m2", "m3")
+    side_wire("m2", s, [(TRACK_EN, SWITCH_N - 0.33), (strip_at(SWITCH, 1), SWITCH_N - 0.33)])
+
+    # fsw from xfup and xfdn
+    side_via(s, strip_at(FUP, 1), CELL_N + 2.65, "m1", "m3", pad=0.29)
+    side_wire("m3", s, [(strip_at(FUP, 1), CELL_N + 2.65), (strip_at(FUP, 1), FSW_Y)])
+    side_wire("m3", s, [(FDN + 0.25, FSW_Y), (strip_at(FSW, 1), FSW_Y), (strip_at(FSW, 1), FSW_Y0 - 0.33)])
+
+    # enb to the holds, the second inverter and the PMOS switch
+    enb_y = CELL_N + 3.5
+    side_via(s, strip_at(INV, 1), enb_y, "m1", "m2", pad=0.29)
+    side_wire("m2", s, [((HOLD_D + HOLD_O + 0.5) / 2, enb_y), (strip_at(INV, 1), enb_y), (LATE - 0.2, enb_y),
+                        (LATE - 0.2, CELL_N + 1.7), (gate_at(LATE, 0), CELL_N + 1.7)])
+    side_via(s, TRACK_ENB, enb_y, "m2", "m3")
+    side_wire("m3", s, [(TRACK_ENB, enb_y), (TRACK_ENB, SWITCH_P + 10.33)])
+    side_via(s, TRACK_ENB, SWITCH_P + 10.33, "m2", "m3")
+    side_wire("m2", s, [(TRACK_ENB, SWITCH_P + 10.33), (strip_at(SWITCH, 1), SWITCH_P + 10.33)])
+
+    # enl to the gate pull-up
+    enl_y = CELL_N + 4.2
+    side_via(s, strip_at(LATE, 1), enl_y, "m1", "m2", pad=0.29)
+    side_wire("m2", s, [(strip_at(LATE, 1), enl_y), (TRACK_ENL, enl_y)])
+    side_via(s, TRACK_ENL, enl_y, "m2", "m3")
+    side_wire("m3", s, [(TRACK_ENL, enl_y), (TRACK_ENL, GOFF_Y - 0.33)])
+    side_via(s, TRACK_ENL, GOFF_Y - 0.33, "m2", "m3")
+    side_wire("m2", s, [(TRACK_ENL, GOFF_Y - 0.33), (gate_at(GOFF, 0), GOFF_Y - 0.33)])
+
+    # diode-connection switch: even strips d, odd strips g
+    mosfet("nmosHV", s, SWITCH, SWITCH_N, 30, 0.5, ng=6)
+    mosfet("pmosHV", s, SWITCH, SWITCH_P, 60, 0.5, ng=6)
+    for k in range(7):
+        side_rect("m1", s, strip_at(SWITCH, k) - 0.08, SWITCH_N + 5.0, strip_at(SWITCH, k) + 0.08, SWITCH_P)
+    bar = gate_bar(s, SWITCH, SWITCH_N, 6, -1)
+    side_via(s, strip_at(SWITCH, 1), bar, "m1", "m2", pad=0.29)
+    bar = gate_bar(s, SWITCH, SWITCH_P + 10.0, 6, 1)
+    side_via(s, strip_at(SWITCH, 1), bar, "m1", "m2", pad=0.29)
+    d_y = SWITCH_N + 2.5
+    for k in (0, 2, 4, 6):
+        side_via(s, strip_at(SWITCH, k), d_y, "m1", "m2", pad=0.29)
+    side_wire("m2", s, [(strip_at(SWITCH, 0), d_y), (strip_at(SWITCH, 6), d_y)])
+    side_via(s, strip_at(SWITCH, 6), d_y, "m2", "m4")
+    side_wire("m4", s, [(strip_at(SWITCH, 6), d_y), (D_RISER, d_y)])
+
+    # g across the switch and to the pull-up on Metal2
+    # Metal2 passes under the enable tracks, where g on Metal3 would cross enb.
+    for k in (1, 3):
+        side_via(s, strip_at(SWITCH, k), G_Y, "m1", "m2", pad=0.29)
+    side_via(s, strip_at(SWITCH, 5), G_Y, "m1", "m3", pad=0.29)
+    side_wire("m2", s, [(strip_at(GOFF, 1), G_Y), (strip_at(SWITCH, 5), G_Y)])
+
+    # gate pull-up, in the switch's NWell with its tie
+    mosfet("pmosHV", s, GOFF, GOFF_Y, 2, 0.5)
+    gate_bar(s, GOFF, GOFF_Y, 1, -1)
+    side_via(s, gate_at(GOFF, 0), GOFF_Y - 0.33, "m1", "m2", pad=0.29)
+    side_via(s, strip_at(GOFF, 1), G_Y, "m1", "m2", pad=0.29)
+    side_via(s, TRACK_VDD, GOFF_Y + 1.55, "m1", "m3", pad=0.29)
+    side_rect("nwell", s, GOFF - 0.62, SWITCH_P - 0.62, SWITCH + 6.2, SWITCH_P + 10.62)
+    # One ThickGateOx takes the pull-up and the switch, because their own regions would sit closer than TGO.e allows.
+    side_rect("tgo", s, GOFF + 1.5, GOFF_Y - 0.62, SWITCH, GOFF_Y + 2.62)
+    place(pcell("ntap1", w="1u", l="2u"), s, TRACK_VDD - 0.5, 38.3)
+    side_via(s, TRACK_VDD, 39.3, "m1", "m3")
+
+    # vdd down the column
+    side_via(s, TRACK_VDD, VDD_Y, "m3", "m4")
+    side_wire("m3", s, [(TRACK_VDD, CELL_N + 6.0), (TRACK_VDD, VDD_Y)])
+    side_via(s, TRACK_VDD, CELL_N + 6.0, "m1", "m3")
+
+
+def draw_follower_switch(s):
+    """xfsw between vdd and the collector diode, and xfcoff on the follower's collector."""
+
+    # xfsw: outer strips vdd, middle strip fa, gate bar below
+    mosfet("pmosHV", s, FSW, FSW_Y0, 20, 0.5, ng=2)
+    gate_bar(s, FSW, FSW_Y0, 2, -1)
+    side_via(s, strip_at(FSW, 1), FSW_Y0 - 0.33, "m1", "m3", pad=0.29)
+    side_via(s, strip_at(FSW, 1), 14.5 + BASE_Y, "m1", "m3", pad=0.29)
+    side_wire("m3", s, [(SIDE + 29.5, 14.5 + BASE_Y), (strip_at(FSW, 1), 14.5 + BASE_Y)])
+    for k in (0, 2):
+        side_rect("m1", s, strip_at(FSW, k) - 0.08, FSW_Y0 + 10.0, strip_at(FSW, k) + 0.08, FSW_Y0 + 10.5)
+    tie = FSW + 3.4
+    side_rect("m1", s, strip_at(FSW, 0) - 0.08, FSW_Y0 + 10.2, tie + 0.9, FSW_Y0 + 10.5)
+    place(pcell("ntap1", w="1u", l="4u"), s, tie, FSW_Y0 + 4.0)
+    side_rect("m1", s, tie + 0.1, FSW_Y0 + 7.8, tie + 0.9, FSW_Y0 + 10.5)
+    side_rect("nwell", s, FSW - 0.62, FSW_Y0 - 0.62, tie + 1.24, FSW_Y0 + 10.62)
+
+    # vdd from the mirror's supply bar, around Rf and the pull-down's top contact
+    vdd_y = FSW_Y0 + 10.35
+    side_via(s, tie + 0.5, vdd_y, "m1", "m3")
+    side_wire("m3", s, [(tie + 0.5, vdd_y), (SIDE + 41.1, vdd_y), (SIDE + 41.1, MIRROR_Y - 1.5),
+                        (SIDE + 46.5, MIRROR_Y - 1.5), (SIDE + 46.5, MIRROR_Y + 14.6)])
+    side_via(s, SIDE + 46.5, MIRROR_Y + 14.6, "m2", "m3")
+
+    # xfcoff: fc on the strip away from the diode, gate contact on a poly tab
+    mosfet("nmosHV", s, FCOFF, FCOFF_Y0, 1, 0.5)
+    side_rect("m1", s, strip_at(FCOFF, 0) - 0.08, GND_RAIL, strip_at(FCOFF, 0) + 0.08, FCOFF_Y0)
+    side_via(s, strip_at(FCOFF, 1), 14.5, "m1", "m3", pad=0.29)
+    side_wire("m3", s, [(DIODE, 14.5), (strip_at(FCOFF, 1), 14.5)])
+    tab = FCOFF - 0.32
+    side_rect("poly", s, tab - 0.15, FCOFF_Y0 + 1.18, gate_at(FCOFF, 0) + 0.25, FCOFF_Y0 + 1.5)
+    poly_contact(s, tab, FCOFF_Y0 + 1.35, width=0.3)
+    side_wire("m2", s, [(tab, FCOFF_Y0 + 1.35), (tab, FSW_Y)])
+    side_via(s, tab, FSW_Y, "m2", "m3")
+
+
 def draw_core(s, lo_pins, if_pin):
-    """The quad, load, feedback, follower and base decoupling of one channel, mirrored by s."""
+    """The quad, load, feedback, follower, power-down and base decoupling of one channel, mirrored by s."""
 
     # switching quad
     # Each device is two units, and the four columns run d, o, o, d from the axis, so
     # that each base net holds the middle of one row and the ends of the other. The
-    # emitter rows face the ep and en buses. Every base reaches the LO lines in the
-    # middle on Metal2, and each LO line takes two bases from under the other line.
+    # emitter rows face the tailp and tailn buses. Every base reaches the LO lines in
+    # the middle on Metal2, and each LO line takes two bases from under the other line.
     lines = {"p": LO_Y, "n": -LO_Y}
     rows = {QUAD_ROW: ("n", "p"), -QUAD_ROW: ("p", "n")}
     for y, (end_base, middle_base) in rows.items():
@@ -313,8 +541,9 @@ def draw_core(s, lo_pins, if_pin):
 
     # PMOS mirror load
     # xpd and xpo share one 34-finger device: the outer fingers are dummies tied to
-    # vdd, and the 16 drain strips between them alternate d, o, o, d.
-    x0, y0 = SIDE + 16.5, 36.0
+    # vdd, and the 16 drain strips between them alternate d, o, o, d. The gate bar
+    # is g, which runs to the diode-connection switch on Metal3.
+    x0, y0 = SIDE + 16.5, MIRROR_Y
     place(pcell("pmosHV", w="425u", l="0.5u", ng="34"), s, x0, y0)
     strip = lambda k: x0 + 0.15 + 0.88 * k
     gate = lambda g: x0 + 0.59 + 0.88 * g
@@ -330,9 +559,8 @@ def draw_core(s, lo_pins, if_pin):
     for g in range(1, 33):
         side_rect("cont", s, gate(g) - 0.08, y0 - 0.41, gate(g) + 0.08, y0 - 0.25)
     side_rect("m1", s, gate(1) - 0.25, y0 - 0.46, gate(32) + 0.25, y0 - 0.2)
-    side_via(s, gate(2), y0 - 0.33, "m1", "m2", pad=0.29)
-    side_wire("m2", s, [(gate(2), y0 - 0.33), (D_RISER, y0 - 0.33)])
-    side_via(s, D_RISER, y0 - 0.33, "m2", "m4")
+    side_via(s, gate(2), G_Y, "m1", "m3", pad=0.29)
+    side_wire("m3", s, [(gate(2), G_Y), (strip_at(SWITCH, 5), G_Y)])
     for g, k in ((0, 0), (33, 34)):
         side_rect("poly", s, gate(g) - 0.25, y0 - 0.48, gate(g) + 0.25, y0 - 0.18)
         side_rect("cont", s, gate(g) - 0.08, y0 - 0.41, gate(g) + 0.08, y0 - 0.25)
@@ -389,8 +617,6 @@ def draw_core(s, lo_pins, if_pin):
         side_wire("m1", s, [(DIODE + STRIP - 0.2, y), (SIDE + 29.5, y)], 0.24)
     side_wire("m1", s, [(SIDE + 29.5, diode["base"]), (SIDE + 29.5, diode["collector"])])
     side_via(s, SIDE + 29.5, diode["base"], "m1", "m3")
-    side_wire("m3", s, [(SIDE + 29.5, diode["base"]), (SIDE + 29.5, 12.6), (SIDE + 46.5, 12.6), (SIDE + 46.5, y0 + 14.6)])
-    side_via(s, SIDE + 46.5, y0 + 14.6, "m2", "m3")
     emitter_tap(s, DIODE, 14.5, "m3")
     collector_tap(s, FOLLOWER, follower["collector"], 1)
     side_wire("m3", s, [(DIODE, 14.5), (SIDE + 24.0, 14.5), (SIDE + 24.0, follower["collector"]), (FOLLOWER + TAP, follower["collector"])])
@@ -404,8 +630,11 @@ def draw_core(s, lo_pins, if_pin):
     side_wire("m4", s, [(SIDE + 43.0, 19.5), (SIDE + 43.0, 11.0 + 10.28)])
     side_wire("m1", s, [(SIDE + 43.0, 11.0 - 0.28), (SIDE + 43.0, GND_RAIL)])
 
+    draw_power_down(s)
+    draw_follower_switch(s)
+
     # CB base decoupling beside the n half of the array, fed on TopMetal1 from the vb rail
-    # Its plates keep 6.8 um from the en buses, which the static plate would load.
+    # Its plates keep 6.8 um from the tailn buses, which the static plate would load.
     place(pcell("cmim", w="36u", l="36u"), s, 14.6, -45.0)
     side_via(s, SPINE, -20.0, "m1", "m5")
     side_wire("m2", s, [(0, VB_Y), (32.6, VB_Y)])
@@ -413,6 +642,8 @@ def draw_core(s, lo_pins, if_pin):
     side_wire("tm1", s, [(32.6, VB_Y), (32.6, -44.0)], 1.64)
 
 
+wire("m4", [(-TRACK_EN, EN_Y), (TRACK_EN, EN_Y)])
+label("m4", "en", 0, EN_Y)
 draw_core(-1, ("lo_ip", "lo_in"), "if_i")
 draw_core(1, ("lo_qp", "lo_qn"), "if_q")
 label("m1", "gnd", -SPINE, 0)

@@ -15,17 +15,19 @@ REFERENCE_OFF = 900e-9
 EN_FALL_AGAIN = 1200e-9
 SUPPLY_BACK = 1700e-9
 STOP = 2000e-9
-# the last 100 ns of each state, when it has settled
-POWER_DOWN = (500e-9, 600e-9)
-REFERENCE_LOST = (1100e-9, 1200e-9)
-POWER_DOWN_NO_REFERENCE = (1400e-9, 1500e-9)
+STACK_PROBE = "i(@q.xdut.xbias.xdcn.qnpn13g2[ic])"
+# the last 100 ns of each state, when it has settled, ending 10 ns before the next event
+ON = (190e-9, 290e-9)
+POWER_DOWN = (490e-9, 590e-9)
+REFERENCE_LOST = (1090e-9, 1190e-9)
+POWER_DOWN_NO_REFERENCE = (1390e-9, 1490e-9)
 
 
-def first_rise(time, signal, level, after):
-    """First time after 'after' at which the signal crosses level upward, by linear interpolation."""
-    index = np.nonzero((time[1:] > after) & (signal[:-1] < level) & (signal[1:] >= level))[0]
+def first_rise(time, signal, level, after, before):
+    """First time between after and before at which the signal crosses level upward, by linear interpolation."""
+    index = np.nonzero((time[1:] > after) & (time[1:] < before) & (signal[:-1] < level) & (signal[1:] >= level))[0]
     if index.size == 0:
-        raise MeasureError(f"no rise through {level:.3g} V after {after * 1e9:.0f} ns")
+        raise MeasureError(f"no rise through {level:.3g} V from {after * 1e9:.0f} to {before * 1e9:.0f} ns")
     i = index[0]
     return float(time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i]))
 
@@ -47,6 +49,12 @@ def measure(folder):
     figures["pd_current_ref_on_ua"] = analysis.average(time, current, *POWER_DOWN) * 1e6
     figures["reference_lost_current_ma"] = analysis.average(time, current, *REFERENCE_LOST) * 1e3
 
+    # The cascode-gate stack is the one start-up and power-down branch that
+    # conducts once the cores run.
+    stack = analysis.average(time, vector(plot, STACK_PROBE), *ON)
+    figures["extra_power_mw"] = analysis.average(time, supply, *ON) * stack * 1e3
+    figures["on_current_ma"] = analysis.average(time, current, *ON) * 1e3
+
     # pins in power-down with the reference still on
     figures["iref_pd_v"] = analysis.average(time, vector(plot, "v(iref)"), *POWER_DOWN)
     outputs = [vector(plot, f"v({name})") for name in ("if_i", "if_q")]
@@ -54,9 +62,9 @@ def measure(folder):
     figures["if_pd_mv"] = 1e3 * max(float(np.max(np.abs(output[window]))) for output in outputs)
 
     # cores released after each supply ramp and after the enable's rising edge
-    figures["core_start_ns"] = first_rise(time, core_enable, half, 0.0) * 1e9
-    figures["core_wake_ns"] = (first_rise(time, core_enable, half, EN_RISE) - EN_RISE) * 1e9
-    figures["core_restart_ns"] = (first_rise(time, core_enable, half, SUPPLY_BACK) - SUPPLY_BACK) * 1e9
+    figures["core_start_ns"] = first_rise(time, core_enable, half, 0.0, EN_FALL) * 1e9
+    figures["core_wake_ns"] = (first_rise(time, core_enable, half, EN_RISE, REFERENCE_OFF) - EN_RISE) * 1e9
+    figures["core_restart_ns"] = (first_rise(time, core_enable, half, SUPPLY_BACK, STOP) - SUPPLY_BACK) * 1e9
     return figures
 
 

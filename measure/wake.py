@@ -8,7 +8,7 @@ from measure import analysis, conv, rawfile
 from measure.common import MeasureError, main, run_file, vector
 
 EN_EDGE = 10e-9
-STOP = 260e-9
+STOP = 240e-9
 # one IF period, slid in 1 ns steps; a window's gain is dated by its end
 WINDOW = 25e-9
 STEP = 1e-9
@@ -17,15 +17,17 @@ TOLERANCE_DB = 0.5
 SETTLED_DB = 0.05
 
 
+SPURS = conv.SPURS + tuple(harmonic * conv.IF_FREQUENCY for harmonic in (2, 3, 4))
+
+
 def gain_track(time, output, rf_open, ends):
-    """Gain in dB over the window that ends at each time in ends."""
-    spurs = conv.SPURS + tuple(harmonic * conv.IF_FREQUENCY for harmonic in (2, 3, 4))
+    """Gain in dB over the window that ends at each time in ends, against the RF source's last period."""
+    rf, _ = analysis.fit_tone(time, rf_open, conv.RF_FREQUENCY, ends[-1] - WINDOW, ends[-1], SPURS)
+    if rf <= 0:
+        raise MeasureError("RF source amplitude is zero")
     track = []
     for end in ends:
-        rf, _ = analysis.fit_tone(time, rf_open, conv.RF_FREQUENCY, end - WINDOW, end, spurs)
-        if rf <= 0:
-            raise MeasureError("RF source amplitude is zero")
-        amplitude, _ = analysis.fit_tone(time, output, conv.IF_FREQUENCY, end - WINDOW, end, spurs)
+        amplitude, _ = analysis.fit_tone(time, output, conv.IF_FREQUENCY, end - WINDOW, end, SPURS)
         track.append(20 * np.log10(max(amplitude, 1e-12) / (rf / 2)))
     return np.array(track)
 

@@ -34,9 +34,12 @@ LO_AMPLITUDES = (0.1, 0.16, 0.25, 0.4, 0.7)
 # LO loading is taken where -4 dBm puts the pins, and the phase law is centred there
 NOMINAL_AMPLITUDE = 0.25
 RF_AMPLITUDE = 5e-3
-# The block runs force the LO at the pins from their own operating point and
-# have no ramp or tap decoupling to settle, so they fit from 10 ns. Against a
-# 30 to 55 ns window at tt the gain moves by 0.006 dB and the phase by 0.02 degree.
+# The block runs force the LO at the pins about their own operating point and
+# have no tap decoupling to settle, so they fit from 10 ns. Against a 30 to
+# 55 ns window at tt the gain moves by 0.006 dB and the phase by 0.02 degree.
+# The LO comes in over 2 ns: started at full swing, the Q pins sit 0.35 V apart
+# at the operating point of the 700 mV run, which then fails to converge.
+LO_RAMP = 2e-9
 SWITCHING_STOP = 35e-9
 WINDOW = (10e-9, 35e-9)
 SPURS = tuple(harmonic * LO_FREQUENCY + offset * IF_FREQUENCY for harmonic in (1, 2, 3) for offset in (-1, 0, 1))
@@ -57,8 +60,7 @@ SUPPLY = """
 vsupply vdd 0 {vdd}
 vsupply_core vdd_core 0 {vdd}
 ven en 0 {vdd}
-.param iref_open=100u
-iref_source vdd iref_out {iref_open}
+iref_source vdd iref_out dc 100u
 rref_source iref_out 0 200k
 vref_pin iref_out iref 0
 xbias iref en vb vlo_i vlo_q en_core vdd 0 bias
@@ -76,14 +78,14 @@ rload_i if_i 0 5k
 cload_q if_q 0 1p
 rload_q if_q 0 5k
 .options method=gear reltol=1e-4
+.nodeset v(xbias.tmr)={vdd} v(en_core)={vdd} v(xbias.holdb)=0
 """
 
 # exactly 100 uA at the reference pin, as in the benches
 TRIM_REFERENCE = """repeat 2
   op
   let iref_trim = @iref_source[dc] + 100u - i(vref_pin)
-  alterparam iref_open = $&iref_trim
-  reset
+  alter @iref_source[dc] = $&iref_trim
 end"""
 
 HELD = SUPPLY + f"""
@@ -122,7 +124,7 @@ def switching_deck(amplitude):
     lines = [SUPPLY, f"vdrive drive 0 dc 0 sin(0 {RF_AMPLITUDE} {RF_FREQUENCY})"]
     saves = ["v(if_i)", "v(if_q)", "v(rfp)", "v(rfn)", "i(vsense_p)", "i(vsense_n)", "i(vsupply_core)", "i(vref_pin)"]
     for channel in CHANNELS.values():
-        swing = f"{amplitude / 2}*sin(2*pi*{LO_FREQUENCY}*time{channel['lo_phase']:+.9f})"
+        swing = f"{amplitude / 2}*min(time/{LO_RAMP:g}, 1)*sin(2*pi*{LO_FREQUENCY}*time{channel['lo_phase']:+.9f})"
         for pin, sign in ((channel["positive"], "+"), (channel["negative"], "-")):
             lines.append(f"b{pin} {pin}_source 0 v = v({channel['center']}){sign}{swing}")
             lines.append(f"vsense_{pin} {pin}_source {pin} 0")

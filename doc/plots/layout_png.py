@@ -1,4 +1,4 @@
-"""Picture of the drawn iq_core from build/gds/iq_core.gds (run `make layout` first), written to doc/plots/iq_core_layout.png."""
+"""Picture of a drawn cell from build/gds/CELL.gds (run `make layout` first), written to doc/plots/CELL_layout.png."""
 
 import argparse
 import os
@@ -27,10 +27,13 @@ STYLE = [
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "iq_core.gds"))
-    parser.add_argument("--output", default=str(ROOT / "doc" / "plots" / "iq_core_layout.png"))
+    parser.add_argument("--cell", default="iq_core", help="iq_core or bias")
+    parser.add_argument("--gds", help="default build/gds/CELL.gds")
+    parser.add_argument("--output", help="default doc/plots/CELL_layout.png")
     parser.add_argument("--width", type=int, default=800)
     args = parser.parse_args()
+    args.gds = args.gds or str(ROOT / "build" / "gds" / f"{args.cell}.gds")
+    args.output = args.output or str(ROOT / "doc" / "plots" / f"{args.cell}_layout.png")
     if not os.path.exists(args.gds):
         sys.exit(f"{args.gds} is missing: run make layout first")
 
@@ -53,10 +56,11 @@ def main():
     labels.source = "*/25@1"
     labels.frame_color = 0x000000
     view.insert_layer(view.end_layers(), labels)
-    view.zoom_fit()
-
-    box = view.box()
+    # The view starts square, so the picture takes its shape from the cell itself.
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
     height = round(args.width * box.height() / box.width())
+    view.resize(args.width, height)
+    view.zoom_box(box)
     view.save_image(args.output, args.width, height)
     print(f"wrote {args.output} ({args.width} x {height} px)")
 

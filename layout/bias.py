@@ -1,0 +1,421 @@
+# bias layout: mirrors, load replica, divider, start-up timer and power-down, run by `make layout`
+import os
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build", "gds", "bias.gds")
+KIT_CELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
+
+# A failed run must leave no GDS behind for signoff to pick up.
+if os.path.exists(OUTPUT):
+    os.remove(OUTPUT)
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+VIAS = ["v1", "v2", "v3", "v4", "tv1"]
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("bias")
+index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+# drawing helpers, in um
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def um(value):
+    return f"{round(value, 4):g}u"
+
+
+def rect(layer, x1, y1, x2, y2):
+    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(index[layer]).insert(box)
+
+
+def wire(layer, points, width=0.3):
+    half = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def via(x, y, low, high, pad=0.39):
+    for level in range(METALS.index(low), METALS.index(high)):
+        if VIAS[level] == "tv1":
+            rect("tv1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+            rect("m5", x - 0.35, y - 0.35, x + 0.35, y + 0.35)
+            rect("tm1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+            continue
+        rect(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for metal in (METALS[level], METALS[level + 1]):
+            if metal != "tm1":
+                rect(metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+def label(layer, text, x, y):
+    number = LAYERS[layer][0]
+    top.shapes(layout.layer(number, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def place(cell, x, y, f=1):
+    rotation = db.DTrans.R0 if f > 0 else db.DTrans.M0
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(db.DTrans(rotation, db.DVector(x, y)))))
+
+
+pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        cell = layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"SG13_dev has no PCell {name}: is KLAYOUT_PATH set to the kit's klayout folder?")
+        pcells[key] = cell
+    return pcells[key]
+
+
+kit = db.Layout()
+kit.read(KIT_CELLS)
+npn_cell = layout.create_cell("npn13G2")
+npn_cell.copy_tree(kit.cell("npn13G2"))
+
+
+# floorplan
+# Four device rows face two track bundles. Rows a and c sit above their bundle and
+# rows b and d hang below it, so every pin leaves its device towards the bundle:
+# Metal1 or Metal2 stubs run to Metal3 tracks, one per net and row, and nets that
+# appear in more than one row are joined by Metal2 spines right of the rows.
+
+PITCH = 0.75
+TRACKS = {
+    "a": ["replica", "ct_i", "ct_q", "nref", "tmr", "cas", "enb", "holdb", "en_core", "en", "casm", "vb", "iref", "tap"],
+    "b": ["nref", "tap", "coll", "replica", "cas", "vb", "iref", "en_core", "divm", "en", "divmw", "holdb", "divb",
+          "divbw", "ct_i", "ct_q", "enb"],
+    "c": ["ct_i", "tap", "iref", "degref", "coll", "degcopy", "ct_q", "casm", "enb"],
+    "d": ["gnd", "replica", "divm", "tap", "divb", "divmw", "divbw", "ct_i", "vlo_i", "ct_q", "vlo_q"],
+}
+
+
+def bundle_span(upper, lower):
+    return 3.4 + (len(TRACKS[upper]) + len(TRACKS[lower]) - 2) * PITCH
+
+
+Y_D = 66.0
+Y_C = Y_D + bundle_span("c", "d")
+RAIL = Y_C + 7.3        # gnd rail between rows b and c, a ptap1 1 um tall
+Y_B = RAIL + 7.0
+Y_A = Y_B + bundle_span("a", "b")
+ROWS = {"a": (Y_A, 1), "b": (Y_B, -1), "c": (Y_C, 1), "d": (Y_D, -1)}
+FAR = {"a": 7.4, "b": 6.0, "c": 7.3}    # rails on the far side of the rows, from the row's edge
+
+drops = {}
+
+
+def gy(row, ly):
+    y0, f = ROWS[row]
+    return y0 + f * ly
+
+
+def track_y(row, net):
+    y0, f = ROWS[row]
+    return y0 - f * (1.2 + TRACKS[row].index(net) * PITCH)
+
+
+def stub(row, net, x, y, layer="m1"):
+    wire(layer, [(x, y), (x, track_y(row, net))], 0.16 if layer == "m1" else 0.2)
+    drops.setdefault((row, net), []).append((x, layer))
+
+
+def to_rail(row, x, ly, width=0.16):
+    wire("m1", [(x, gy(row, ly)), (x, gy(row, FAR[row] + 0.5))], width)
+
+
+# MOS from the kit's PCells
+# Strips and gates carry one net each. Strips on the row's supply run away from
+# the bundle to the tap bar, the others to their tracks. Each run of equal gates
+# shares a poly bar on the bundle side, contacted at its first gate. A supply gate
+# is a dummy and is strapped to the outer strip beside it.
+
+def mos(row, x, model, finger, length, strips, gates, supply):
+    ng = len(gates)
+    place(pcell(model, w=um(finger * ng), l=um(length), ng=str(ng)), x, ROWS[row][0], ROWS[row][1])
+    pitch = length + 0.38
+    for k, net in enumerate(strips):
+        sx = x + 0.15 + k * pitch
+        if net == supply:
+            to_rail(row, sx, finger / 2)
+        if net not in (None, "vdd", "gnd"):
+            stub(row, net, sx, gy(row, 0.2))
+    start = 0
+    while start < ng:
+        end = start
+        while end + 1 < ng and gates[end + 1] == gates[start]:
+            end += 1
+        net = gates[start]
+        left = x + 0.34 + start * pitch
+        rect("poly", left, gy(row, -0.48), x + 0.34 + end * pitch + length, gy(row, -0.18))
+        c = left + length / 2
+        rect("cont", c - 0.08, gy(row, -0.41), c + 0.08, gy(row, -0.25))
+        rect("m1", c - 0.13, gy(row, -0.46), c + 0.13, gy(row, -0.2))
+        if net == supply:
+            k = 0 if start == 0 else end + 1
+            sx = x + 0.15 + k * pitch
+            assert strips[k] == supply, f"dummy gate {start} has no supply strip beside it"
+            rect("m1", sx - 0.08, gy(row, -0.46), c, gy(row, -0.2))
+            rect("m1", sx - 0.08, gy(row, -0.46), sx + 0.08, gy(row, 0.1))
+        else:
+            stub(row, net, c, gy(row, -0.33))
+        start = end + 1
+    return x + 0.3 + ng * pitch
+
+
+def mos_group(row, x, devices, supply, tap=True, gap=1.0):
+    """Devices side by side under one thick-oxide marker, and for PMOS one NWell and its ntap1."""
+    pmos = devices[0][0] == "pmosHV"
+    start, tallest = x, 0
+    for model, finger, length, strips, gates in devices:
+        end = mos(row, x, model, finger, length, strips, gates, supply)
+        x = end + gap
+        tallest = max(tallest, finger)
+    margin = (0.62, 0.62) if pmos else (0.27, 0.52)
+    rect("tgo", start - margin[0], gy(row, -margin[1]), end + margin[0], gy(row, tallest + margin[1]))
+    if tap:
+        place(pcell("ntap1" if pmos else "ptap1", w=um(end - start), l="1u"), start, gy(row, FAR[row]), ROWS[row][1])
+    if pmos:
+        rect("nwell", start - 0.62, gy(row, -0.62), end + 0.62, gy(row, FAR[row] + 1.24))
+    return start, end
+
+
+# npn13G2 from the kit's fixed cells, emitter at the origin
+# The p+ ring is contacted on top and bottom. Terminals on gnd drop onto the
+# bottom ring, the others leave on Metal2 for their tracks.
+
+NPN_PITCH = 6.7
+NPN_Y = 3.1             # emitter above the row's edge
+
+
+def npn(row, x, collector, base, emitter):
+    y = gy(row, NPN_Y)
+    place(npn_cell, x, y)
+    for step in range(16):
+        lx = x - 2.9 + 0.376 * step
+        rect("cont", lx, y + 3.15, lx + 0.16, y + 3.31)
+        rect("cont", lx, y - 2.86, lx + 0.16, y - 2.70)
+    rect("m1", x - 2.95, y + 3.08, x + 2.95, y + 3.38)
+    for net, lx, ly, end in ((collector, 1.45, 1.13, 0.9), (base, -1.45, -1.14, -0.9), (emitter, 0, 0, 0)):
+        if lx:
+            rect("m1", x + end, y + ly - 0.12, x + lx + 0.145 * (1 if lx > 0 else -1), y + ly + 0.12)
+            via(x + lx, y + ly, "m1", "m2", pad=0.29)
+        if net == "gnd":
+            wire("m2", [(x + lx, y + ly), (x + lx, y - 2.78)], 0.29)
+            via(x + lx, y - 2.78, "m1", "m2", pad=0.29)
+        else:
+            stub(row, net, x + lx, y + ly, "m2")
+
+
+# rppd from the kit's PCells, body from 0.6 um past the row's edge
+# The near head goes to its track on Metal1 and the far head comes back over the
+# body on Metal2, a quarter width in from the other side. A dummy is shorted by
+# Metal1 over its body.
+
+def rppd(row, x, width, length, near, far, dummy=False):
+    place(pcell("rppd", w=um(width), l=um(length), b="0"), x, gy(row, 0.6), ROWS[row][1])
+    near_y, far_y = 0.32, 0.6 + length + 0.28
+    if dummy:
+        rect("m1", x + 0.02, gy(row, near_y - 0.15), x + width - 0.02, gy(row, far_y + 0.15))
+    if near:
+        stub(row, near, x + 0.75 * width, gy(row, near_y))
+    if far == "gnd":
+        to_rail(row, x + width / 2, far_y, 0.6)
+    elif far and not dummy:
+        via(x + 0.25 * width, gy(row, far_y), "m1", "m2", pad=0.29)
+        stub(row, far, x + 0.25 * width, gy(row, far_y), "m2")
+    return x + width
+
+
+# cap_cmim from the kit's PCells, MIM from 1.6 um past the row's edge
+# The top plate reaches its track on a TopMetal1 tab. The bottom plate goes to
+# the row's gnd rail under the plate, or on a Metal5 tab to a gnd track.
+
+def cmim(row, x, size, net):
+    place(pcell("cmim", w=um(size), l=um(size)), x, gy(row, 1.6), ROWS[row][1])
+    tab = x + 0.3 * size
+    wire("tm1", [(tab, gy(row, 3.0)), (tab, track_y(row, net))], 1.64)
+    via(tab, track_y(row, net), "m3", "tm1")
+    drops.setdefault((row, net), []).append((tab, None))
+    ground = x + 0.8 * size
+    if row in FAR:
+        via(ground, gy(row, FAR[row] + 0.5), "m1", "m5")
+    else:
+        wire("m5", [(ground, gy(row, 1.3)), (ground, track_y(row, "gnd"))], 1.0)
+        via(ground, track_y(row, "gnd"), "m3", "m5")
+        drops.setdefault((row, "gnd"), []).append((ground, None))
+    return x + size
+
+
+# row a: PMOS mirrors on the replica gate, cascode and logic PMOS, NMOS logic, timer and tap decoupling
+# xprep takes eight fingers and each of xpsi, xpsq and xpsn two, all 6.25 um
+# wide, between dummy fingers on vdd. xptmr has its own fingers at a fifth of
+# the width, again between dummies.
+
+mirror = ["vdd", "vdd"] + ["replica", "vdd"] * 4 + ["ct_i", "vdd", "ct_q", "vdd", "nref", "vdd", "vdd"]
+pmos_devices = [
+    ("pmosHV", 6.25, 0.5, mirror, ["vdd"] + ["replica"] * 14 + ["vdd"]),
+    ("pmosHV", 1.25, 0.5, ["vdd", "vdd", "tmr", "vdd", "vdd"], ["vdd", "replica", "replica", "vdd"]),
+    ("pmosHV", 0.5, 4.0, ["vdd", "cas"], ["enb"]),
+    ("pmosHV", 2.0, 0.5, ["vdd", "holdb"], ["tmr"]),
+    ("pmosHV", 2.0, 0.5, ["vdd", "en_core"], ["holdb"]),
+    ("pmosHV", 2.0, 0.5, ["vdd", "enb"], ["en"]),
+    ("pmosHV", 2.0, 0.5, ["vdd", "replica"], ["en"]),
+]
+start, end = mos_group("a", 0.5, pmos_devices, "vdd")
+label("m1", "vdd", start + 0.5, gy("a", FAR["a"] + 0.5))
+
+# xdcp sits in its own NWell, tied to its source cas
+start, end = mos_group("a", end + 3.5, [("pmosHV", 1.0, 0.5, ["cas", "casm"], ["casm"])], "cas")
+
+nmos_logic = [
+    ("nmosHV", 0.5, 4.0, ["vb", "gnd"], ["holdb"]),
+    ("nmosHV", 1.0, 0.5, ["tmr", "gnd"], ["enb"]),
+    ("nmosHV", 0.5, 2.0, ["holdb", "gnd"], ["tmr"]),
+    ("nmosHV", 1.0, 0.5, ["en_core", "gnd"], ["holdb"]),
+    ("nmosHV", 1.0, 0.5, ["enb", "gnd"], ["en"]),
+    ("nmosHV", 2.0, 0.5, ["iref", None, "gnd"], ["enb", "holdb"]),    # xshunt and xshuntb
+]
+start, end = mos_group("a", end + 2.5, nmos_logic, "gnd")
+top_rail = start
+x = cmim("a", end + 2.6, 18, "tmr")
+x = cmim("a", x + 2.0, 20, "tap")
+right = x + 0.6
+
+# row b: NMOS reference and sink, cascode, CB base switch, divider switches and tap holds
+# xnref takes two fingers and xnsink four, 5 um each, between dummies on gnd.
+nmos_devices = [
+    ("nmosHV", 5.0, 1.0, ["gnd", "gnd", "nref", "gnd", "tap", "gnd", "tap", "gnd", "gnd"],
+     ["gnd"] + ["nref"] * 6 + ["gnd"]),
+    ("nmosHV", 5.0, 0.5, ["coll", "replica"] * 2 + ["coll"], ["cas"] * 4),
+    ("nmosHV", 5.0, 0.5, ["vb", "iref"] * 2 + ["vb"], ["en_core"] * 4),
+    ("nmosHV", 5.0, 0.5, ["tap", "divm"] * 4 + ["tap"], ["en"] * 8),
+    ("nmosHV", 5.0, 0.5, ["divm", "divmw", "divm"], ["holdb"] * 2),
+    ("nmosHV", 5.0, 0.5, ["gnd", "divb"] * 4 + ["gnd"], ["en"] * 8),
+    ("nmosHV", 5.0, 0.5, ["divb", "divbw", "divb"], ["holdb"] * 2),
+    ("nmosHV", 0.5, 20.0, ["ct_i", "gnd"], ["enb"]),
+    ("nmosHV", 0.5, 20.0, ["ct_q", "gnd"], ["enb"]),
+]
+start, end = mos_group("b", 0.5, nmos_devices, "gnd", tap=False)
+right = max(right, end)
+
+# row c: npn row with xref and xcopy in the middle, reference resistors, tap hold
+# The outer units are dummies with every terminal on gnd.
+units = [("gnd",) * 3, ("ct_i", "ct_i", "tap"), ("iref", "iref", "degref"), ("coll", "iref", "degcopy"),
+         ("ct_q", "ct_q", "tap"), ("casm", "casm", "gnd"), ("gnd",) * 3]
+first = 4.0
+for k, terminals in enumerate(units):
+    npn("c", first + k * NPN_PITCH, *terminals)
+last = first + (len(units) - 1) * NPN_PITCH
+
+# ring straps: the top rings join the rail, the bottom rings reach it at both ends
+emitter_y = gy("c", NPN_Y)
+rect("m1", first - 2.95, emitter_y + 3.08, last + 2.95, RAIL + 0.5)
+rect("m1", first - 3.75, emitter_y - 2.93, last + 3.75, emitter_y - 2.63)
+for x in (first - 3.6, last + 3.6):
+    wire("m1", [(x, emitter_y - 2.78), (x, RAIL + 0.5)])
+
+x = last + 4.8
+for near, far, dummy in ((None, "gnd", True), ("degref", "gnd", False), ("degcopy", "gnd", False), (None, "gnd", True)):
+    x = rppd("c", x, 2.0, 5.1, near, far, dummy) + 1.0
+start, end = mos_group("c", x + 0.5, [("nmosHV", 0.5, 20.0, ["tap", "gnd"], ["enb"])], "gnd", tap=False)
+right = max(right, end)
+
+# gnd rail between rows b and c
+place(pcell("ptap1", w=um(right), l="1u"), 0.0, RAIL)
+
+# row d: divider resistors between dummies, center-tap feed resistors and their decoupling
+x = 0.5
+for length, near, far, dummy in ((64, "gnd", None, True), (64, "divm", "replica", False), (50, "divb", "tap", False),
+                                 (8, "divmw", "replica", False), (20.5, "divbw", "tap", False),
+                                 (20.5, "gnd", None, True)):
+    x = rppd("d", x, 1.0, length, near, far, dummy) + 1.0
+x = rppd("d", x + 0.5, 2.0, 0.5, "ct_i", "vlo_i") + 1.0
+x = rppd("d", x, 2.0, 0.5, "ct_q", "vlo_q")
+x = cmim("d", x + 2.0, 36, "ct_i")
+x = cmim("d", x + 2.0, 36, "ct_q")
+right = max(right, x + 0.6)
+
+
+# tracks, landing pads and spines
+
+rows_of = {}
+for row, net in drops:
+    rows_of.setdefault(net, []).append(row)
+spine_nets = [net for net in rows_of if net != "gnd" and len(rows_of[net]) > 1]
+spine_x = {net: right + 1.5 + k * 0.8 for k, net in enumerate(spine_nets)}
+ground_x = right + 2.5 + len(spine_nets) * 0.8
+
+for (row, net), points in drops.items():
+    y = track_y(row, net)
+    xs = sorted(x for x, _ in points)
+    end = ground_x if net == "gnd" else spine_x.get(net, xs[-1])
+    if net == "gnd":
+        end += 0.4
+    wire("m3", [(xs[0], y), (max(end, xs[0] + 0.5), y)])
+    if net in spine_x:
+        rect("v2", end - 0.095, y - 0.095, end + 0.095, y + 0.095)
+
+    # Drops closer than 1 um are of one net, so their pads are merged into one bar.
+    groups = []
+    for x, layer in sorted(points, key=lambda point: point[0]):
+        if layer is None:
+            continue
+        if groups and x - groups[-1][-1][0] < 1.0:
+            groups[-1].append((x, layer))
+        else:
+            groups.append([(x, layer)])
+    for group in groups:
+        lows = [x for x, layer in group if layer == "m1"]
+        for x in lows:
+            rect("v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        if lows:
+            rect("m1", lows[0] - 0.145, y - 0.145, lows[-1] + 0.145, y + 0.145)
+        for x, _ in group:
+            rect("v2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        rect("m2", group[0][0] - 0.145, y - 0.25, group[-1][0] + 0.145, y + 0.25)
+
+for net, x in spine_x.items():
+    ys = [track_y(row, net) for row in rows_of[net]]
+    wire("m2", [(x, min(ys)), (x, max(ys))])
+
+# gnd spine, joined to the top rail, the middle rail and the gnd tracks
+top_rail_y = gy("a", FAR["a"] + 0.5)
+ground_low = min(track_y(row, "gnd") for row in rows_of["gnd"])
+wire("m2", [(ground_x, ground_low), (ground_x, top_rail_y)], 1.0)
+for x1, y in ((top_rail, top_rail_y), (0.5, RAIL + 0.5)):
+    wire("m1", [(x1, y), (ground_x, y)], 0.9)
+    for dx in (-0.25, 0.25):
+        rect("v1", ground_x + dx - 0.095, y - 0.095, ground_x + dx + 0.095, y + 0.095)
+for row in rows_of["gnd"]:
+    y = track_y(row, "gnd")
+    for dx in (-0.25, 0.25):
+        rect("v2", ground_x + dx - 0.095, y - 0.095, ground_x + dx + 0.095, y + 0.095)
+label("m2", "gnd", ground_x, ground_low)
+
+# net labels on the tracks, for the ports and for the probes of the benches
+NAMES = ["iref", "en", "vb", "vlo_i", "vlo_q", "en_core", "coll", "degcopy", "degref", "replica", "cas", "casm",
+         "ct_i", "ct_q", "tap", "tmr", "holdb", "enb", "nref"]
+for name in NAMES:
+    row = next(row for row in "abcd" if (row, name) in drops)
+    label("m3", name, min(x for x, _ in drops[(row, name)]), track_y(row, name))
+
+box = top.dbbox()
+print(f"bias: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+layout.write(OUTPUT)

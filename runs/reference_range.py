@@ -1,0 +1,83 @@
+"""Every row of the converter with the reference at 90 and 110 uA, judged by signoff at the sign-off corners.
+
+Usage: python3 runs/reference_range.py > runs/reference_range.md
+
+Each level runs in a copy of the project under build/records/reference_LEVEL/, in which the benches
+and the model's characterisation trim the source for LEVEL uA at the pin instead of 100 uA. The copy's
+configuration drops the row on the trim itself and its faults, and `signoff run --only spec` runs the
+rest, mismatch samples and the model bench included.
+"""
+
+import concurrent.futures
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+LEVELS = (90, 110)
+TRIM = "+ 100u - i(vref_pin)"
+TRIMMED = sorted(ROOT.glob("benches/*.sp")) + [ROOT / "model/characterise.py"]
+BUILT = ("build/gds", "build/model")
+
+
+def project_copy(level):
+    """A copy of the committed tree and the built views, with the reference trimmed to level uA."""
+    copy = ROOT / "build/records" / f"reference_{level}"
+    if copy.exists():
+        shutil.rmtree(copy)
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    for name in files:
+        target = copy / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, target)
+    for name in BUILT:
+        shutil.copytree(ROOT / name, copy / name)
+    for path in TRIMMED:
+        target = copy / path.relative_to(ROOT)
+        text = target.read_text()
+        if TRIM in text:
+            target.write_text(text.replace(TRIM, f"+ {level}u - i(vref_pin)"))
+    config = copy / "signoff/wasiq.toml"
+    parts = re.split(r"(?m)^(?=\[)", config.read_text())
+    kept = [part for part in parts
+            if not part.startswith("[[fault]]") and not re.search(r'(?m)^name = "reference_current"$', part)]
+    config.write_text("".join(kept))
+    return copy
+
+
+def run(level):
+    copy = project_copy(level)
+    done = subprocess.run(["signoff", "run", "signoff/wasiq.toml", "--only", "spec"], cwd=copy,
+                          capture_output=True, text=True)
+    table = copy / "build/signoff/wasiq/spec/table.md"
+    if not table.is_file():
+        sys.stderr.write(done.stdout[-4000:] + done.stderr[-4000:])
+        raise SystemExit(f"signoff left no spec table at {level} uA")
+    verdict = [line for line in done.stdout.splitlines() if line.startswith("SIGNOFF")]
+    return verdict[-1] if verdict else "no verdict printed", table.read_text().strip()
+
+
+def main():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True, check=True).stdout.strip()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        results = dict(zip(LEVELS, pool.map(run, LEVELS)))
+
+    print("# Rows against the reference current\n")
+    print(f"Made by `make reference-range` (python3 runs/reference_range.py) on commit {commit}. Every bench "
+          "and the model's characterisation trim the reference source for exactly 90 or 110 uA at the "
+          "iref pin, with its 200 kohm kept, and `signoff run --only spec` judges every row of "
+          "signoff/wasiq.toml at the five sign-off corners on the drawn and extracted cells, mismatch "
+          "samples and the model bench included. The row on the trim itself and the planted faults are "
+          "left out.\n")
+    for level, (verdict, table) in results.items():
+        print(f"## {level} uA\n")
+        print(f"signoff's verdict: {verdict}\n")
+        print(table + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
