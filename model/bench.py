@@ -113,12 +113,14 @@ def main():
             estimate = intercept_estimate(model_plot, parameters)
             transistors = gains(transistor_run.result())
 
-        levels = []
-        for below in TWO_TONE_BELOW_DB:
-            prf = round(estimate - below, 1)
-            plot = run_conv(folder, f"two_tone_{below}db", conv_body(True, prf=prf, two_tone=True), header, netlist)
-            levels.append((plot.scale, vector(plot, "v(rf_open)"),
-                           {"i": vector(plot, "v(if_i)"), "q": vector(plot, "v(if_q)")}))
+        # the two levels side by side
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(TWO_TONE_BELOW_DB)) as pool:
+            two_tone_runs = [pool.submit(run_conv, folder, f"two_tone_{below}db",
+                                         conv_body(True, prf=round(estimate - below, 1), two_tone=True), header, netlist)
+                             for below in TWO_TONE_BELOW_DB]
+            plots = [done.result() for done in two_tone_runs]
+        levels = [(plot.scale, vector(plot, "v(rf_open)"), {"i": vector(plot, "v(if_i)"), "q": vector(plot, "v(if_q)")})
+                  for plot in plots]
         linearity = ip3.two_tone(*levels)
 
         figures = {

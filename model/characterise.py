@@ -1,6 +1,7 @@
 """Parameters of model/wasiq_core.va for one corner, from block simulations of iq_core and bias."""
 
 import cmath
+import concurrent.futures
 import math
 import os
 import sys
@@ -130,6 +131,8 @@ def switching_deck(amplitude):
             lines.append(f"vsense_{pin} {pin}_source {pin} 0")
             saves += [f"v({pin})", f"i(vsense_{pin})"]
     lines += [
+        # KLU, as in the conv bench
+        ".options klu",
         f".tran 3p {SWITCHING_STOP} 0 3p",
         ".save " + " ".join(saves),
         ".control",
@@ -342,15 +345,23 @@ def fit_switching(runs, held, temperature):
 
 def characterise(folder, header, netlist, temperature, log=sys.stdout):
     """Run the block simulations in folder and return the model parameters of each channel."""
-    spice.run(folder, "held", HELD, header, netlist)
-    held = fit_held(folder)
-
-    runs = []
-    for amplitude in LO_AMPLITUDES:
-        run_folder = os.path.join(folder, f"switching_{amplitude * 1e3:.0f}mv")
-        os.makedirs(run_folder, exist_ok=True)
-        spice.run(run_folder, "switching", switching_deck(amplitude), header, netlist)
-        runs.append({"amplitude": amplitude, **measure_switching(run_folder)})
+    # The held run and the switching runs need nothing from each other, so they run
+    # side by side, each switching run in its own folder.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(LO_AMPLITUDES) + 1) as pool:
+        held_run = pool.submit(spice.run, folder, "held", HELD, header, netlist)
+        switching_runs = []
+        for amplitude in LO_AMPLITUDES:
+            run_folder = os.path.join(folder, f"switching_{amplitude * 1e3:.0f}mv")
+            os.makedirs(run_folder, exist_ok=True)
+            switching_runs.append((amplitude, run_folder,
+                                   pool.submit(spice.run, run_folder, "switching", switching_deck(amplitude), header,
+                                               netlist)))
+        held_run.result()
+        held = fit_held(folder)
+        runs = []
+        for amplitude, run_folder, done in switching_runs:
+            done.result()
+            runs.append({"amplitude": amplitude, **measure_switching(run_folder)})
     switching = fit_switching(runs, held, temperature)
 
     nominal = min(runs, key=lambda run: abs(run["amplitude"] - NOMINAL_AMPLITUDE))
