@@ -227,3 +227,43 @@ The start-up bench stopped with "timestep too small" at the end of the 2 ns
 supply ramp at ff_cold, in the follower of the I core, as the ramp's corner
 met the cores' first response. The ramp now has rounded ends (5 and 95
 percent of the supply 0.2 ns from each end), as a regulator's output has.
+
+Core enable rising with a 2 ns supply ramp
+------------------------------------------
+
+With both cores drawn and extracted, the start-up bench read 1.56 V on the
+quads of both channels at ff_hot, 0.9 ns after the end of the 2 ns supply
+ramp (bias_vce in the bias sign-off, first CI run of this release). holdb
+still lagged the ramp by about 1 V, so en_core's inverter, with its 1 um
+NMOS, let en_core rise to 0.76 V. The cores' own enable inverters, loaded by
+the wide diode switch and the long holds, then lagged too: the mirror gates
+were neither pulled up nor cut from the diode node, the mirrors ran with no
+tail current, and d and o rose to about 1.6 V over tails near 0.08 V. One
+run for each change on the ff_hot deck: the holdb PMOS at 8 um gave 1.44 V,
+with en_core's NMOS at 4 um as well 1.36 V, at 12 or 8 um no better than
+1.34 V; each core's enable PMOS at 8 um alone gave 1.25 V. The bias widths
+are now 8 and 4 um (1.36 V at ff_hot, extracted). The cores' inverters were
+left, because the change would have meant drawing iq_core again.
+
+Enable edge of 1 ns at ss_hot
+-----------------------------
+
+The start-up bench stopped with "timestep too small" 13 ns after en fell at
+ss_hot, in the Q core's follower, whose collector is pulled down while its
+base is still high (last CI run before this change). An enable edge of 2 ns,
+as from a CMOS driver through the bench's 1 kohm, runs at every corner; so
+did a tighter abstol with the 1 ns edge. The bench uses 2 ns edges.
+
+Simulation time of the drawn bias
+---------------------------------
+
+With bias drawn, every MOS finger is its own PSP instance: 188 MOS in the
+converter against 83 before, and a conv run took 97 s against 46 s on one
+thread at tt. CI took 88 minutes. KLU, in place of ngspice's default sparse
+solver, takes the transient to the same time points, iterations and figures
+(tt, -4 dBm, all printed digits equal) in 66 s, and the start-up bench from
+about 180 s to 27 s. The AC and noise benches lost their operating point
+under KLU, so only the transient benches (conv, wake, bias_start and the
+model's switching runs) use it. The model bench also ran its five switching
+runs one after the other; they and its two two-tone runs now run side by
+side, 135 s of wall time a corner against 357 s.

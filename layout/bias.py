@@ -273,7 +273,7 @@ pmos_devices = [
     ("pmosHV", 6.25, 0.5, mirror, ["vdd"] + ["replica"] * 14 + ["vdd"]),
     ("pmosHV", 1.25, 0.5, ["vdd", "vdd", "tmr", "vdd", "vdd"], ["vdd", "replica", "replica", "vdd"]),
     ("pmosHV", 0.5, 4.0, ["vdd", "cas"], ["enb"]),
-    ("pmosHV", 2.0, 0.5, ["vdd", "holdb"], ["tmr"]),
+    ("pmosHV", 4.0, 0.5, ["vdd", "holdb", "vdd"], ["tmr", "tmr"]),
     ("pmosHV", 2.0, 0.5, ["vdd", "en_core"], ["holdb"]),
     ("pmosHV", 2.0, 0.5, ["vdd", "enb"], ["en"]),
     ("pmosHV", 2.0, 0.5, ["vdd", "replica"], ["en"]),
@@ -288,7 +288,7 @@ nmos_logic = [
     ("nmosHV", 0.5, 4.0, ["vb", "gnd"], ["holdb"]),
     ("nmosHV", 1.0, 0.5, ["tmr", "gnd"], ["enb"]),
     ("nmosHV", 0.5, 2.0, ["holdb", "gnd"], ["tmr"]),
-    ("nmosHV", 1.0, 0.5, ["en_core", "gnd"], ["holdb"]),
+    ("nmosHV", 2.0, 0.5, ["gnd", "en_core", "gnd"], ["holdb", "holdb"]),
     ("nmosHV", 1.0, 0.5, ["enb", "gnd"], ["en"]),
     ("nmosHV", 2.0, 0.5, ["iref", None, "gnd"], ["enb", "holdb"]),    # xshunt and xshuntb
 ]
