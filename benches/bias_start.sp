@@ -39,8 +39,9 @@ cload_q if_q 0 1p
 rload_q if_q 0 5k
 
 * KLU solves the transient in about two thirds of the time of the default
-* solver, to the same time points, iterations and figures.
-.options method=gear reltol=1e-4 klu
+* solver, to the same time points, iterations and figures. Its operating
+* point needs a path to gnd at every node: 1 Tohm adds a few pA a node.
+.options method=gear reltol=1e-4 klu rshunt=1e12
 * The operating point starts from the running state: the start-up timer's
 * node is otherwise left to the solver, which can fail to find it.
 .nodeset v(xdut.xbias.tmr)={vdd} v(xdut.en_core)={vdd} v(xdut.xbias.holdb)=0

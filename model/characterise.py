@@ -131,8 +131,8 @@ def switching_deck(amplitude):
             lines.append(f"vsense_{pin} {pin}_source {pin} 0")
             saves += [f"v({pin})", f"i(vsense_{pin})"]
     lines += [
-        # KLU, as in the conv bench
-        ".options klu",
+        # KLU, with a path to gnd at every node, as in the conv bench
+        ".options klu rshunt=1e12",
         f".tran 3p {SWITCHING_STOP} 0 3p",
         ".save " + " ".join(saves),
         ".control",

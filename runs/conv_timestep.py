@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build/signoff/wasiq.sim.conv/spec/conv"
 CORNERS = ["tt", "ss_hot"]
-STEPS = ["1p", "1.5p", "2p", "3p"]
+STEPS = ["1p", "2p", "3p", "4p"]
 LEVELS = ["-7", "-4", "1"]
 
 
