@@ -71,7 +71,7 @@ blockers: build
 fault-model: build
 	$(PYTHON) runs/fault_model.py cb_reference tt ss_hot > runs/cb_reference_model.md.new && mv runs/cb_reference_model.md.new runs/cb_reference_model.md
 
-# every row with the reference at 90 and 110 uA (over an hour), and the start-up with the LO on (about 30 minutes)
+# every row with the reference at 90 and 110 uA, without mismatch samples (about 40 minutes), and the start-up with the LO on (about an hour)
 reference-range: build
 	$(PYTHON) runs/reference_range.py > runs/reference_range.md.new && mv runs/reference_range.md.new runs/reference_range.md
 

@@ -38,13 +38,15 @@ rload_i if_i 0 5k
 cload_q if_q 0 1p
 rload_q if_q 0 5k
 
-* KLU solves the transient in about two thirds of the time of the default
-* solver, to the same time points, iterations and figures. Its operating
-* point needs a path to gnd at every node: 1 Tohm adds a few pA a node.
-.options method=gear reltol=1e-4 klu rshunt=1e12
+* gmin of 0.1 nS, against the default 1 pS, lets the operating point
+* converge at every corner and mismatch sample; it adds at most a few nA.
+.options method=gear reltol=1e-4 gmin=1e-10
 * The operating point starts from the running state: the start-up timer's
-* node is otherwise left to the solver, which can fail to find it.
+* node is otherwise left to the solver, which can fail to find it. The
+* replica, cascode and center-tap guesses, near their running levels, keep
+* gmin stepping off paths on which it failed at some corners and samples.
 .nodeset v(xdut.xbias.tmr)={vdd} v(xdut.en_core)={vdd} v(xdut.xbias.holdb)=0
+.nodeset v(xdut.xbias.replica)={0.64*vdd} v(xdut.xbias.cas)={0.68*vdd} v(xdut.vlo_i)={0.57*vdd} v(xdut.vlo_q)={0.57*vdd}
 .tran 20p 2000n 0 0.5n
 
 .save v(vdd) i(vsupply) v(en) v(xdut.en_core) v(iref) i(vref_pin) v(if_i) v(if_q)

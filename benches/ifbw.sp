@@ -49,8 +49,11 @@ rload_q if_q 0 5k
 
 .options method=gear reltol=1e-4
 * The operating point starts from the running state: the start-up timer's
-* node is otherwise left to the solver, which can fail to find it.
+* node is otherwise left to the solver, which can fail to find it. The
+* replica, cascode and center-tap guesses, near their running levels, keep
+* gmin stepping off paths on which it failed at some corners and samples.
 .nodeset v(xbias.tmr)={vdd} v(en_core)={vdd} v(xbias.holdb)=0
+.nodeset v(xbias.replica)={0.64*vdd} v(xbias.cas)={0.68*vdd} v(vlo_i)={0.57*vdd} v(vlo_q)={0.57*vdd}
 .save v(if_i) v(if_q) v(drive_p) v(drive_n) i(lreturn_p) i(vref_pin)
 
 .control

@@ -50,8 +50,11 @@ rload_q if_q 0 5k
 
 .options method=gear reltol=1e-4
 * The operating point starts from the running state: the start-up timer's
-* node is otherwise left to the solver, which can fail to find it.
+* node is otherwise left to the solver, which can fail to find it. The
+* replica, cascode and center-tap guesses, near their running levels, keep
+* gmin stepping off paths on which it failed at some corners and samples.
 .nodeset v(xbias.tmr)={vdd} v(en_core)={vdd} v(xbias.holdb)=0
+.nodeset v(xbias.replica)={0.64*vdd} v(xbias.cas)={0.68*vdd} v(vlo_i)={0.57*vdd} v(vlo_q)={0.57*vdd}
 
 * nf_dsb_db adds the ideal-switch SSB penalty (pi^2/4, 3.9 dB) to this held-switched NF, 3 dB above an
 * ideal switch's DSB figure to cover quad switching noise. The balun is not here, so its loss is not counted.

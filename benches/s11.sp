@@ -36,8 +36,11 @@ rload_q if_q 0 5k
 
 .options method=gear reltol=1e-4
 * The operating point starts from the running state: the start-up timer's
-* node is otherwise left to the solver, which can fail to find it.
+* node is otherwise left to the solver, which can fail to find it. The
+* replica, cascode and center-tap guesses, near their running levels, keep
+* gmin stepping off paths on which it failed at some corners and samples.
 .nodeset v(xdut.xbias.tmr)={vdd} v(xdut.en_core)={vdd} v(xdut.xbias.holdb)=0
+.nodeset v(xdut.xbias.replica)={0.64*vdd} v(xdut.xbias.cas)={0.68*vdd} v(xdut.vlo_i)={0.57*vdd} v(xdut.vlo_q)={0.57*vdd}
 .save v(rf) v(rf_open) i(vref_pin)
 
 .control

@@ -234,16 +234,19 @@ Core enable rising with a 2 ns supply ramp
 With both cores drawn and extracted, the start-up bench read 1.56 V on the
 quads of both channels at ff_hot, 0.9 ns after the end of the 2 ns supply
 ramp (bias_vce in the bias sign-off, first CI run of this release). holdb
-still lagged the ramp by about 1 V, so en_core's inverter, with its 1 um
-NMOS, let en_core rise to 0.76 V. The cores' own enable inverters, loaded by
-the wide diode switch and the long holds, then lagged too: the mirror gates
-were neither pulled up nor cut from the diode node, the mirrors ran with no
-tail current, and d and o rose to about 1.6 V over tails near 0.08 V. One
-run for each change on the ff_hot deck: the holdb PMOS at 8 um gave 1.44 V,
-with en_core's NMOS at 4 um as well 1.36 V, at 12 or 8 um no better than
-1.34 V; each core's enable PMOS at 8 um alone gave 1.25 V. The bias widths
-are now 8 and 4 um (1.36 V at ff_hot, extracted). The cores' inverters were
-left, because the change would have meant drawing iq_core again.
+still lagged the ramp by about 1 V, so en_core's inverter let en_core rise to
+0.76 V. The cores' own enable inverters, loaded by the wide diode switch and
+the long holds, then lagged too: the mirror gates were neither pulled up nor
+cut from the diode node, the mirrors ran with no tail current, and d and o
+rose to about 1.6 V over tails near 0.08 V. One run for each change on the
+ff_hot deck: the holdb PMOS at 8 um gave 1.44 V, with en_core's NMOS at 4 um
+as well 1.36 V, at 12 or 8 um no better than 1.34 V; each core's enable PMOS
+at 8 um alone gave 1.25 V. The 8 and 4 um pair went into the second CI run,
+where the operating point then failed at four of the ten mismatch samples
+at ss_hot and at tt in the AC benches; with en_core's NMOS back at 1 um
+every one of those samples converged. The holdb PMOS is now 8 um and
+en_core's NMOS 1 um. The cores' inverters were left, because the change
+would have meant drawing iq_core again.
 
 Enable edge of 1 ns at ss_hot
 -----------------------------
@@ -262,8 +265,25 @@ converter against 83 before, and a conv run took 97 s against 46 s on one
 thread at tt. CI took 88 minutes. KLU, in place of ngspice's default sparse
 solver, takes the transient to the same time points, iterations and figures
 (tt, -4 dBm, all printed digits equal) in 66 s, and the start-up bench from
-about 180 s to 27 s. The AC and noise benches lost their operating point
-under KLU, so only the transient benches (conv, wake, bias_start and the
-model's switching runs) use it. The model bench also ran its five switching
-runs one after the other; they and its two two-tone runs now run side by
-side, 135 s of wall time a corner against 357 s.
+about 180 s to 27 s. But KLU's operating point failed at six of the ten
+mismatch samples at tt, at the model's 100 mV switching run at ss_hot, in
+the AC benches and in the start-up bench at ff_hot, and a 1 Tohm shunt on
+every node mended only some of these. Every bench is back on the default
+solver. The conv step went from 3 to 4 ps,
+inside the 0.05 dB that it is chosen by (runs/conv_timestep.md). The model
+bench also ran its five switching runs one after the other; they and its
+two two-tone runs now run side by side, 135 s of wall time a corner against
+357 s.
+
+Operating point at mismatch samples
+-----------------------------------
+
+With bias drawn, the operating point failed (gmin and source stepping, then
+the transient start, all failed with NaN on every node) at three to six of
+the ten mismatch samples at ss_hot or tt, and in the AC benches at tt after
+the reference trim moved the source to 104 uA; which samples failed moved
+with the solver and with small changes to the drawn bias. Guesses for the
+replica, cascode gate and center taps at their running levels mended the AC
+benches. A gmin of 0.1 nS in place of 1 pS mended every failing sample and
+the model's switching run at ss_hot, and it is used in every transient bench
+and in the model's characterisation.

@@ -81,14 +81,14 @@ xtmrr tmr enb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2
 
 * core enable
 * holdb must follow a 2 ns supply ramp, so its inverter has the stronger
-* PMOS, and en_core's inverter the stronger NMOS: at a third of these widths
-* en_core rose to 0.76 V during the ramp at ff_hot, and the cores' mirrors
-* lifted the quad collectors to 1.56 V. The long NMOS also limits the current
-* while tmr rises slowly.
+* PMOS: at a quarter of this width en_core rose to 0.76 V during the ramp at
+* ff_hot, and the cores' mirrors lifted the quad collectors to 1.56 V. The
+* long NMOS also limits the current while tmr rises slowly. en_core's NMOS
+* stays at 1 um: at 4 um the operating point failed at ss_hot mismatch samples.
 xthp holdb tmr vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72e-12 ad=1.36e-12 ps=16.68e-6 pd=8.34e-6 $ holdb within 0.6 V of the ramp
 xthn holdb tmr gnd gnd sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 xecp en_core holdb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-xecn en_core holdb gnd gnd sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36e-12 ad=0.68e-12 ps=8.68e-6 pd=4.34e-6 $ en_core at most 0.5 V during the ramp
+xecn en_core holdb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 
 * power-down
 * With en low the reference is sunk to gnd, the replica and divider are off

@@ -288,7 +288,7 @@ nmos_logic = [
     ("nmosHV", 0.5, 4.0, ["vb", "gnd"], ["holdb"]),
     ("nmosHV", 1.0, 0.5, ["tmr", "gnd"], ["enb"]),
     ("nmosHV", 0.5, 2.0, ["holdb", "gnd"], ["tmr"]),
-    ("nmosHV", 2.0, 0.5, ["gnd", "en_core", "gnd"], ["holdb", "holdb"]),
+    ("nmosHV", 1.0, 0.5, ["en_core", "gnd"], ["holdb"]),
     ("nmosHV", 1.0, 0.5, ["enb", "gnd"], ["en"]),
     ("nmosHV", 2.0, 0.5, ["iref", None, "gnd"], ["enb", "holdb"]),    # xshunt and xshuntb
 ]

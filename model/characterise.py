@@ -78,8 +78,10 @@ cload_i if_i 0 1p
 rload_i if_i 0 5k
 cload_q if_q 0 1p
 rload_q if_q 0 5k
-.options method=gear reltol=1e-4
+* gmin as in the conv bench
+.options method=gear reltol=1e-4 gmin=1e-10
 .nodeset v(xbias.tmr)={vdd} v(en_core)={vdd} v(xbias.holdb)=0
+.nodeset v(xbias.replica)={0.64*vdd} v(xbias.cas)={0.68*vdd} v(vlo_i)={0.57*vdd} v(vlo_q)={0.57*vdd}
 """
 
 # exactly 100 uA at the reference pin, as in the benches
@@ -131,8 +133,6 @@ def switching_deck(amplitude):
             lines.append(f"vsense_{pin} {pin}_source {pin} 0")
             saves += [f"v({pin})", f"i(vsense_{pin})"]
     lines += [
-        # KLU, with a path to gnd at every node, as in the conv bench
-        ".options klu rshunt=1e12",
         f".tran 3p {SWITCHING_STOP} 0 3p",
         ".save " + " ".join(saves),
         ".control",

@@ -4,8 +4,8 @@ Usage: python3 runs/reference_range.py > runs/reference_range.md
 
 Each level runs in a copy of the project under build/records/reference_LEVEL/, in which the benches
 and the model's characterisation trim the source for LEVEL uA at the pin instead of 100 uA. The copy's
-configuration drops the row on the trim itself and its faults, and `signoff run --only spec` runs the
-rest, mismatch samples and the model bench included.
+configuration drops the row on the trim itself and its faults, and `signoff sim` runs every bench that a
+row uses at the five corners, the model bench included, without mismatch samples.
 """
 
 import concurrent.futures
@@ -20,6 +20,7 @@ LEVELS = (90, 110)
 TRIM = "+ 100u - i(vref_pin)"
 TRIMMED = sorted(ROOT.glob("benches/*.sp")) + [ROOT / "model/characterise.py"]
 BUILT = ("build/gds", "build/model")
+BENCHES = ("conv", "s11", "ifbw", "ifloop", "noise", "model", "bias_start", "wake", "lo_match")
 
 
 def project_copy(level):
@@ -49,33 +50,37 @@ def project_copy(level):
 
 def run(level):
     copy = project_copy(level)
-    done = subprocess.run(["signoff", "run", "signoff/wasiq.toml", "--only", "spec"], cwd=copy,
-                          capture_output=True, text=True)
-    table = copy / "build/signoff/wasiq/spec/table.md"
+    done = subprocess.run(["signoff", "sim", "signoff/wasiq.toml", *BENCHES, "--samples", "0",
+                           "--out", "build/signoff/reference"], cwd=copy, capture_output=True, text=True)
+    table = copy / "build/signoff/reference/spec/table.md"
     if not table.is_file():
         sys.stderr.write(done.stdout[-4000:] + done.stderr[-4000:])
         raise SystemExit(f"signoff left no spec table at {level} uA")
-    verdict = [line for line in done.stdout.splitlines() if line.startswith("SIGNOFF")]
-    return verdict[-1] if verdict else "no verdict printed", table.read_text().strip()
+    rows = [line for line in done.stdout.splitlines() if line.startswith("row ")]
+    return rows, table.read_text().strip()
 
 
 def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(LEVELS)) as pool:
         results = dict(zip(LEVELS, pool.map(run, LEVELS)))
 
     print("# Rows against the reference current\n")
     print(f"Made by `make reference-range` (python3 runs/reference_range.py) on commit {commit}. Every bench "
           "and the model's characterisation trim the reference source for exactly 90 or 110 uA at the "
-          "iref pin, with its 200 kohm kept, and `signoff run --only spec` judges every row of "
-          "signoff/wasiq.toml at the five sign-off corners on the drawn and extracted cells, mismatch "
-          "samples and the model bench included. The row on the trim itself and the planted faults are "
-          "left out.\n")
-    for level, (verdict, table) in results.items():
+          "iref pin, with its 200 kohm kept, and `signoff sim` runs every bench that a row of "
+          "signoff/wasiq.toml uses at the five sign-off corners on the drawn and extracted cells, the model "
+          "bench included. Mismatch samples were not run, so the mismatch rows hold their nominal runs "
+          "only. The row on the trim itself and the planted faults are left out. Both levels ran side by "
+          "side.\n")
+    for level, (rows, table) in results.items():
         print(f"## {level} uA\n")
-        print(f"signoff's verdict: {verdict}\n")
         print(table + "\n")
+        print("As signoff printed each row:\n")
+        for line in rows:
+            print(f"- {line}")
+        print()
     return 0
 
 

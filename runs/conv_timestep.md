@@ -1,6 +1,6 @@
 # Time step of the conv bench
 
-Made by `python3 runs/conv_timestep.py` on the generated decks of `signoff sim signoff/wasiq.toml conv --corner tt,ss_hot --samples 0`, with iq_core and bias drawn and extracted, on commit 402a47a with the KLU solver and its 1 Tohm node shunt (both committed in the next commit), the 3 dB loss on the I port, at each LO level, changing only the largest time step of `.tran`. Changes are against the 1 ps run of the same corner and LO level. CPU is ngspice's user time on one thread, six runs at a time, with other runs sharing the machine.
+Made by `python3 runs/conv_timestep.py` on the generated decks of `signoff sim signoff/wasiq.toml conv --corner tt,ss_hot --samples 0`, with iq_core and bias drawn and extracted, on commit 402a47a with the KLU solver and a 1 Tohm shunt on every node (committed next and later dropped from the conv bench for its operating point; a KLU run and a default-solver run of the same deck agree within 1e-6 dB at tt), the 3 dB loss on the I port, at each LO level, changing only the largest time step of `.tran`. Changes are against the 1 ps run of the same corner and LO level. CPU is ngspice's user time on one thread, six runs at a time, with other runs sharing the machine.
 
 | corner | LO dBm | max step | gain_i_db | gain_q_db | gain_diff_db | phase_err_deg | I change | Q change | difference change | phase change | ngspice CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -29,6 +29,6 @@ Made by `python3 runs/conv_timestep.py` on the generated decks of `signoff sim s
 | ss_hot | 1 | 3p | 11.622 | 11.529 | 0.093 | 4.45 | -0.007 | -0.007 | -0.000 | +0.19 | 65 |
 | ss_hot | 1 | 4p | 11.608 | 11.512 | 0.096 | 4.37 | -0.021 | -0.024 | +0.003 | +0.12 | 59 |
 
-Every step up to 4 ps stays within 0.05 dB of the 1 ps run in each channel's gain and in the I/Q gain difference, at both corners and all three LO levels, against the 0.05 dB that the step is chosen by. The largest change is -0.035 dB in the I gain at ss_hot and -7 dBm; the I/Q gain difference moves by at most 0.009 dB. The bench therefore uses 4 ps, which takes about 18 percent less CPU than 3 ps. The phase error at -4 dBm moves by at most 0.09 degree (tt), and at -7 and +1 dBm by at most 0.22 degree.
+Every step up to 4 ps stays within 0.05 dB of the 1 ps run in each channel's gain and in the I/Q gain difference, at both corners and all three LO levels, against the 0.05 dB that the step is chosen by. The largest change is -0.035 dB in the I gain at ss_hot and -7 dBm; the I/Q gain difference moves by at most 0.009 dB. The bench therefore uses 4 ps, which took about 18 percent less CPU than 3 ps here. The phase error at -4 dBm moves by at most 0.09 degree (tt), and at -7 and +1 dBm by at most 0.22 degree.
 
 Before bias was drawn the bench used 3 ps, chosen by the same criterion on the extracted core alone (commit e0427db), when 4 ps was not tried; the circuit before the repair needed 2 ps. Drawing bias doubled the CPU time of a run (Design failures, "Simulation time of the drawn bias").
