@@ -15,11 +15,14 @@ load with a feedback resistor, and an emitter follower drives the IF pin.
 
 The coupled line can deliver up to 3 dB more loss to one quad than to the
 other. We do not try to balance it. The LO drive is set inside the window
-where both quads are fully switched, so the gain of each channel no longer
-depends on its LO amplitude and the imbalance does not reach the IF. At 105 C
-the weak quad needs at least 150 mV of differential LO for this. It sees
-185 mV at -7 dBm LO with the full 3 dB of extra loss on its port (ss_hot,
-extracted, last CI run), and the strong quad sees up to 0.67 V at +1 dBm.
+where both quads switch hard enough that each channel's gain depends little
+on its LO amplitude, so the imbalance reaches the IF as a fraction of a dB.
+At 105 C the weak quad needs at least 150 mV of differential LO for this. It
+sees 184 mV at -7 dBm LO with the full 3 dB of extra loss on its port (ss_hot,
+extracted, CI run on commit 5b36c7b), and the strong quad sees up to 0.67 V at +1 dBm. The
+weak quad is not fully switched there: at ss_hot its gain still rises by
+0.59 dB from 180 to 260 mV (runs/lo_law.md), which is why the I/Q gain
+difference is largest at -7 dBm.
 
 ::
 
@@ -30,15 +33,18 @@ extracted, last CI run), and the strong quad sees up to 0.67 V at +1 dBm.
   lo --> lo_coupler --cpl--> lo_transformer I (2:3) --+                     |
                    +-thru--> lo_transformer Q (2:3) ------------------------+
 
-  iref --> bias --> vb to the CB bases, vlo_i and vlo_q to the center taps (100 ohm each)
+  iref, en --> bias --> vb to the CB bases, vlo_i and vlo_q to the center taps (100 ohm each),
+                        en_core to both cores once the taps are up
 
-  iq_core = I core + Q core (six CB units per side), drawn
+  iq_core = I core + Q core (six CB units per side), drawn; bias, drawn
 
 Views
 -----
 
-Only the two mixer cores are drawn. The figures below therefore mix three
-kinds of netlist, and each figure names the view it comes from.
+Every transistor of the macro is drawn: iq_core holds both mixer cores and
+bias holds the CB base bias, the center-tap bias and the start-up and
+power-down circuits. The passives are models. The figures below therefore mix
+three kinds of netlist, and each figure names the view it comes from.
 
 .. list-table::
    :header-rows: 1
@@ -49,24 +55,28 @@ kinds of netlist, and each figure names the view it comes from.
      - Form
    * - iq_core
      - Both mixer cores (CB units, quads, PMOS mirror loads, Rf and Cf,
-       followers), Q the mirror image of I
-     - Drawn, 124.6 um by 117.1 um (14,593 um2). DRC and LVS pass, and it is
+       followers, and each core's power-down switches), the Q core the
+       mirror image of the I core, the Q units of the shared CB array
+       flipped upside down
+     - Drawn, 124.6 um by 120.8 um (15,054 um2). DRC and LVS pass, and it is
        simulated from its extracted netlist (capacitance only).
    * - bias
      - CB base bias from iref, LO center-tap bias from a replica of the load
-       diode
-     - Schematic
+       diode, start-up timer, enable logic and power-down holds
+     - Drawn, 120.9 um by 143.8 um (17,379 um2). DRC and LVS pass, and it is
+       simulated from its extracted netlist (capacitance only).
    * - rf_balun, lo_coupler, lo_transformer
      - Lumped Marchand balun, lumped quarter-wave coupled line with loss pads,
        2:3 center-tapped transformers
      - Models with inductor Q of 12 and cap_cmim capacitors, not drawn
 
-A figure called extracted comes from the drawn iq_core with bias as a
-schematic and the passives as models. A figure called schematic comes from
-the same circuit before it was drawn, with estimated wire loads. The third
-view is the Verilog-A model of the mixer core, characterised at each corner
-on the extracted core (see Behavioural model below). The passives have no layout, so their
-parasitics and coupling are in no figure here.
+A figure called extracted comes from the drawn iq_core and bias with the
+passives as models. Records made before bias was drawn name their commit
+and ran bias as a schematic. A figure called schematic comes from the
+circuit before it was drawn, with estimated wire loads. The third view is the
+Verilog-A model of the mixer core, characterised at each corner on the
+extracted cells (see Behavioural model below). The passives have no layout,
+so their parasitics and coupling are in no figure here.
 
 Ports
 -----
@@ -88,14 +98,27 @@ Ports
      - out
      - Single-ended IF, DC coupled, for a 1 pF and 5 kohm load to gnd. For RF
        above LO, if_q leads if_i by 90 degrees. The DC level is 0.69 V at tt
-       and spans 0.35 V (ss_cold) to 1.06 V (ff_hot), moving by at most 8 mV
-       over the LO range at one corner. The ripple at twice the LO is 1.3 to
-       6.2 mV in amplitude (largest at ff_cold, +1 dBm), against an IF tone of
-       about 12 mV at -40 dBm RF.
+       and spans 0.35 V (ss_cold) to 1.07 V (ff_hot), moving by at most
+       18 mV over the LO range at one corner (ss_cold). The ripple at twice
+       the LO is 1.6 to 7.8 mV in amplitude (largest at ff_cold, +1 dBm),
+       against an IF tone of about 12 mV at -40 dBm RF. With en low both
+       outputs sit at 0 V.
    * - iref
      - in
-     - 100 uA reference current into the pin. The pin is a diode-connected
-       npn13G2 with 640 ohm in its emitter, so it sits near one Vbe.
+     - 100 uA reference current into the pin (90 to 110 uA recorded, see
+       Reference range). With en high the
+       pin is a diode-connected npn13G2 with 660 ohm in its emitter, so it
+       sits near one Vbe. With en low the pin is sunk to gnd through two
+       NMOS switches and reads 0.14 to 0.35 V with 100 uA flowing; the reference
+       source need not be turned off.
+   * - en
+     - in
+     - Enable, CMOS level: vdd runs the macro, gnd turns it off. With en low
+       the supply draws 0.53 to 1.02 uA with the reference source off, every HBT
+       is below 1.5 V, and if_i and if_q sit at 0 V (within 5 uV). After en
+       rises the gain is within 0.5 dB of its final value in 106 to 152 ns. The
+       input is two CMOS gates (one in bias, one in each core); the benches
+       drive it through 1 kohm with 1 to 2 ns edges.
    * - vdd
      - supply
      - 2.3 to 2.7 V.
@@ -104,7 +127,7 @@ Ports
      - Ground.
 
 The IF level and ripple are the conv bench's if_dc_i_v, if_dc_q_v and
-if_ripple_mv over the 30 nominal runs of the last CI run (five corners, LO at
+if_ripple_mv over the 30 nominal runs of the CI run on commit 5b36c7b (five corners, LO at
 -7, -4 and +1 dBm, 3 dB of loss on either port), extracted.
 
 The phase order matters to the receiver that follows. An inverted Q channel
@@ -113,9 +136,10 @@ measured against the signed 90 degrees, and an inverted Q reads about
 180 degrees.
 
 The drawn iq_core has the pins ``rfp rfn vb lo_ip lo_in lo_qp lo_qn if_i
-if_q vdd gnd``, each labelled on metal in its top cell. The center-tap bias
-reaches the quads through the transformer secondaries, so iq_core has no pin
-for it.
+if_q en vdd gnd`` and the drawn bias the pins ``iref en vb vlo_i vlo_q
+en_core vdd gnd``, each labelled on metal in its top cell. The cores' en is
+bias's en_core. The center-tap bias reaches the quads through the transformer
+secondaries, so iq_core has no pin for it.
 
 Operating conditions
 --------------------
@@ -143,8 +167,13 @@ Operating conditions
    * - Load on if_i and if_q
      - 1 pF and 5 kohm to gnd, each
    * - iref
-     - 100 uA. The benches draw it from vdd through a source with 200 kohm
-       across it, and hold it at 100 uA at every corner and temperature.
+     - 100 uA into the pin, from a source with 200 kohm of output impedance
+       to gnd. Every bench, and the model's characterisation, trims the
+       source at the corner's operating point so that exactly 100 uA reaches
+       the pin (own row reference_current, 99.9 to 100.1 uA). The macro
+       was also run at 90 and 110 uA (see Reference range below).
+   * - en
+     - CMOS level, gnd or vdd
 
 Sign-off runs the rows at the five corners below, which take process,
 supply and temperature to their extremes together. The HBT, rppd and
@@ -199,15 +228,16 @@ and the second table holds the project's own rows.
 
 The schematic column is the worst figure over the five corners from
 ``signoff sim`` of every bench on commit c72a407, the repaired circuit before
-it was drawn, with estimated wire loads and the 2 ps conv step of that
-commit. The extracted column is from ``signoff run signoff/wasiq.toml`` in
-the last CI run (``make check`` in a fresh clone), with the 3 ps conv step,
-and gives the worst figure with the tt figure in parentheses. That run ended
-SIGNOFF PASS. Every row is met at the five corners and the four planted faults
-are caught. Stretch rows are printed and gate nothing. The model column comes
-from the model bench of the same run, with the model characterised on the
-extracted core at each corner and run at -4 dBm LO with the 3 dB loss on the
-I port.
+it was drawn and before its power-down circuits, with estimated wire loads
+and the 2 ps conv step of that commit. The extracted column is from
+``signoff run signoff/wasiq.toml`` in the CI run on commit 5b36c7b (``make
+check`` in a fresh clone), with iq_core and bias drawn and extracted and the
+4 ps conv step, and gives the worst figure with the tt figure in
+parentheses. That run ended SIGNOFF PASS. Every row is met at the five
+corners and the four planted faults are caught. Stretch rows are printed and
+gate nothing. The model column comes from the model bench of the same run,
+with the model characterised on the extracted cells at each corner and run
+at -4 dBm LO with the 3 dB loss on the I port.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -223,15 +253,15 @@ I port.
    * - gain_typical: gain of the weaker channel, -4 dBm LO, tt
      - >= 3 dB
      - not kept
-     - 11.83 dB
-     - 11.85 dB
+     - 11.80 dB
+     - 11.82 dB
      - tt
      - conv and model, c72a407 and CI
    * - gain: gain of each channel, -4 dBm LO
      - >= 3 dB
      - 10.84 dB
-     - 10.81 dB (11.83)
-     - 10.82 dB (11.85)
+     - 10.75 dB (11.80)
+     - 10.76 dB (11.82)
      - ff_hot, +3 dB skew
      - conv and model, c72a407 and CI
    * - iq_gain_diff: I/Q gain difference, LO -7 to +1 dBm, 3 dB skew either
@@ -246,9 +276,9 @@ I port.
        +1 dBm
      - <= 1 dB
      - not run
-     - 0.52 dB
+     - 0.45 dB
      - n/a
-     - tt, -7 dBm, +3 dB skew, sample 6
+     - tt, -7 dBm, +3 dB skew, sample 1
      - conv, CI
    * - iq_gain_diff_stretch: I/Q gain difference, stretch
      - <= 0.5 dB
@@ -260,42 +290,42 @@ I port.
    * - iq_phase: I/Q phase error, -4 dBm LO
      - <= 3 deg
      - 0.68 deg
-     - 0.61 deg (0.15)
-     - 0.69 deg (0.00)
-     - ff_hot, +3 dB skew (model: ss_cold)
+     - 0.72 deg (0.22)
+     - 0.65 deg (0.09)
+     - ff_hot, +3 dB skew
      - conv and model, c72a407 and CI
    * - vce_max: largest HBT collector-emitter voltage, LO -7 to +1 dBm
      - <= 1.5 V
      - 1.18 V
-     - 1.17 V (1.02)
+     - 1.18 V (1.00)
      - n/a
      - ff_hot, +1 dBm
      - conv, c72a407 and CI
    * - s11: RF input S11, 5.6 to 5.9 GHz
      - <= -7 dB
      - -14.1 dB
-     - -13.4 dB (-17.7)
+     - -13.5 dB (-17.7)
      - n/a
      - ff_cold
      - s11, c72a407 and CI
    * - if_bandwidth: IF -3 dB bandwidth into 1 pF and 5 kohm
      - >= 100 MHz
      - 404 MHz
-     - 416 MHz (525)
+     - 430 MHz (536)
      - n/a
      - ss_hot
      - ifbw, c72a407 and CI
    * - if_stability: IF path peaking up to 20 GHz, quad held switched
      - <= 1 dB
      - 0.07 dB
-     - 0.07 dB (0.05)
+     - 0.06 dB (0.04)
      - n/a
      - ff_cold
      - ifloop, c72a407 and CI
    * - power: total power with iref, 2.5 V, 27 C
      - <= 16 mW
      - 11.4 mW
-     - 11.4 mW
+     - 11.3 mW
      - n/a
      - tt only
      - conv, c72a407 and CI
@@ -303,20 +333,20 @@ I port.
      - <= 1 dB
      - n/a
      - n/a
-     - 0.09 dB (0.08)
-     - ff_hot
+     - 0.12 dB (0.09)
+     - ss_hot
      - model, CI
    * - iip3: input third-order intercept (model)
      - >= -20 dBm
      - n/a
-     - 1.45 dBm at ss_cold, 5.14 dBm at tt (runs/linearity.md)
-     - 0.85 dBm (3.98)
+     - 1.45 dBm at ss_cold, 5.14 dBm at tt (runs/linearity.md, earlier circuit)
+     - 0.81 dBm (3.99)
      - ss_cold
      - model, CI
    * - nf_dsb: DSB noise figure, estimate from .noise (stretch)
      - <= 18 dB
      - 17.2 dB
-     - 16.9 dB (15.5)
+     - 17.2 dB (15.7)
      - n/a
      - ss_hot
      - noise, c72a407 and CI
@@ -336,7 +366,7 @@ I port.
        from the LO products
      - <= 20 mV
      - 1.4 mV
-     - 3.3 mV (2.5)
+     - 2.2 mV (1.6)
      - n/a
      - ff_cold, +1 dBm
      - conv, c72a407 and CI
@@ -344,18 +374,61 @@ I port.
        at ss_hot, -7 dBm
      - <= 1 dB
      - not run
-     - 0.76 dB
+     - 0.68 dB
      - n/a
-     - ss_hot, +3 dB skew, sample 6
+     - ss_hot, +3 dB skew, sample 1
      - conv, CI
    * - iq_phase_mismatch_hot: I/Q phase error, 10 mismatch samples at
        ss_hot, -4 dBm
      - <= 3 deg
      - not run
-     - 1.02 deg
+     - 0.67 deg
      - n/a
-     - ss_hot, -3 dB skew, sample 8
+     - ss_hot, +3 dB skew, sample 1
      - conv, CI
+   * - reference_current: current at the iref pin
+     - 99.9 to 100.1 uA
+     - n/a
+     - 99.9995 to 100.0000 uA
+     - n/a
+     - every corner
+     - conv, CI
+   * - power_down_current: supply current, en low, reference off
+     - <= 10 uA
+     - n/a
+     - 1.02 uA (0.93)
+     - n/a
+     - ff_hot
+     - bias_start, CI
+   * - start_up_vce: largest HBT collector-emitter voltage, supply ramps,
+       en edges, reference lost, LO off
+     - <= 1.5 V
+     - n/a
+     - 1.44 V (1.29)
+     - n/a
+     - ff_hot, end of the 2 ns ramp
+     - bias_start, CI
+   * - wake_up: en rising to each channel's gain within 0.5 dB of final
+     - <= 200 ns
+     - n/a
+     - 152 ns (126)
+     - n/a
+     - ss_hot
+     - wake, CI
+   * - extra_power: start-up circuits with en high
+     - <= 0.3 mW
+     - n/a
+     - 0.022 mW (0.013)
+     - n/a
+     - ff_cold
+     - bias_start, CI
+   * - model_gain_agreement_typical: model gain against the transistors, tt
+     - <= 1 dB
+     - n/a
+     - n/a
+     - 0.09 dB
+     - tt only
+     - model, CI
    * - lo_port_reflection: reflection at each LO transformer primary,
        5.76 GHz
      - <= 0.15
@@ -367,23 +440,35 @@ I port.
    * - if_bandwidth of iq_core alone, extracted
      - >= 100 MHz
      - n/a
-     - 416 MHz
+     - 430 MHz
      - n/a
      - ss_hot
      - ifbw, CI (signoff/iq_core.toml)
+   * - bias_vce (locked, signoff/bias.toml): largest HBT collector-emitter
+       voltage in bias_start
+     - <= 1.5 V
+     - n/a
+     - 1.44 V (1.29)
+     - n/a
+     - ff_hot
+     - bias_start, CI (signoff/bias.toml)
 
 The schematic run kept only the worst figure of each bench's rows, so the
 typical-only gain row has no schematic figure of its own. It can be no lower
 than the gain row's 10.84 dB. The lo_match bench checks the transformer model
 alone, so its two figures differ only in the run, not in the view. The
 iq_core sign-off in the same CI run ends SIGNOFF PASS. DRC and LVS pass, and
-its planted layout fault (q_lo_pins) is caught.
+its planted layout fault (q_lo_pins) is caught. The bias sign-off ends
+SIGNOFF PASS too, with DRC, LVS and capacitance extraction passing and
+bias_vce met at every corner.
 
 Runs outside CI
 ~~~~~~~~~~~~~~~
 
 Two kinds of record, both on the extracted core, widen the corners and the
-sample count.
+sample count. Both were made before this release's power-down circuits, the
+CB retrim and the drawn bias, with bias as a schematic. They were not run
+again for this release.
 
 The crossing runs judge every row that holds at every corner at the six
 crossings named under operating conditions (runs/crossings.md). No binding
@@ -450,6 +535,206 @@ the I port, where the gain difference is largest.
 In both records the I channel, with less LO, is the weaker in every sample.
 Mismatch at the crossings was not run.
 
+Power-down, wake-up and start-up
+--------------------------------
+
+en turns the macro off. With en low, bias sinks the reference pin to gnd,
+turns off the replica, the divider and the copy's cascode, holds vb at gnd
+and lets the center taps fall through weak holds. In each core the diode
+connection of the mirror opens, the mirror gates go to vdd, weak holds take
+d and o to gnd, and a series PMOS above the follower's collector diode opens
+while an NMOS pulls the diode's emitter down. No HBT then spans more than a
+few hundred mV, and if_i and if_q sit at 0 V.
+
+At power-up and after en rises, a timer in bias holds the cores' enable,
+en_core, until the center taps are up, because the quad collectors must not
+rise before their bases. Until then the mirrors are off, d and o follow the
+taps through the quads' base-collector junctions, and vb is held. A divider
+of a quarter of the tap divider's resistance runs beside it until en_core
+rises, which brings the taps to their level in about 25 ns. In each core the
+follower's switch turns on some 10 ns after the mirror, once o has risen.
+
+The reference pin may stay driven while en is low. If the reference is lost
+with en high, the macro stays safe (no HBT above 1.5 V) but keeps drawing
+0.95 to 1.94 mA from the supply, so en is the way to turn it off.
+
+.. list-table:: Start-up, power-down and wake-up, extracted (bias_start and wake, the CI run on commit 5b36c7b)
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - Largest HBT collector-emitter voltage, whole run (rows bias_vce and start_up_vce, at most 1.5 V)
+     - 1.29 V
+     - 1.30 V
+     - 1.16 V
+     - 1.44 V
+     - 1.41 V
+   * - Supply current, en low, reference off (row power_down_current, at most 10 uA)
+     - 0.93 uA
+     - 0.83 uA
+     - 0.69 uA
+     - 1.02 uA
+     - 0.53 uA
+   * - Supply current, en low, reference on
+     - 0.20 uA
+     - 0.16 uA
+     - 0.20 uA
+     - 0.28 uA
+     - 0.46 uA
+   * - iref pin, en low, 100 uA flowing
+     - 0.21 V
+     - 0.18 V
+     - 0.35 V
+     - 0.24 V
+     - 0.14 V
+   * - Largest IF output level, en low
+     - 0.4 uV
+     - 0.5 uV
+     - 0.6 uV
+     - 0.5 uV
+     - 4.8 uV
+   * - Extra power with en high (row extra_power, at most 0.3 mW)
+     - 0.013 mW
+     - 0.009 mW
+     - 0.007 mW
+     - 0.017 mW
+     - 0.022 mW
+   * - Supply current running, LO off
+     - 4.42 mA
+     - 4.09 mA
+     - 3.82 mA
+     - 4.87 mA
+     - 4.92 mA
+   * - Supply current, reference lost with en high
+     - 1.47 mA
+     - 0.95 mA
+     - 1.21 mA
+     - 1.94 mA
+     - 1.78 mA
+   * - Cores released after the 2 ns ramp
+     - 50 ns
+     - 56 ns
+     - 69 ns
+     - 45 ns
+     - 36 ns
+   * - Cores released after en rises
+     - 55 ns
+     - 61 ns
+     - 76 ns
+     - 50 ns
+     - 40 ns
+   * - Cores released after the 20 ns ramp
+     - 66 ns
+     - 73 ns
+     - 87 ns
+     - 59 ns
+     - 49 ns
+   * - Wake-up to within 0.5 dB of the final gain (row wake_up, at most 200 ns)
+     - 126 ns
+     - 140 ns
+     - 152 ns
+     - 114 ns
+     - 106 ns
+
+bias_start ramps the supply from 0 in 2 ns, with en tied to it through
+1 kohm, lets en fall at 300 ns and rise at 600 ns with 2 ns edges, removes
+the reference at 900 ns with en high, lets en fall again at 1200 ns, and
+then takes the supply down in 20 ns at 1500 ns and back in 20 ns at
+1700 ns. The LO is off and the RF and LO ports are terminated. The supply
+current in power-down is averaged over the last 100 ns of each state, and
+the largest collector-emitter voltage covers every HBT of the deck over the
+whole run. The extra power with en high is the supply voltage times the
+current of the cascode-gate stack, the one start-up branch that conducts
+once the cores run. wake starts in power-down, lets en rise at 10 ns with a
+1 ns edge, and fits each channel's gain over 25 ns windows slid in 1 ns
+steps, each dated by its end. The wake-up time is from en's edge to the end
+of the first window from which every later window is within 0.5 dB of the
+last, at -4 dBm LO with the 3 dB loss on the I port.
+
+With the LO on at +1 dBm through the same supply ramps and enable edges, the
+largest collector-emitter voltage was 1.36 V, at ff_hot at the end of the
+2 ns ramp (runs/start_lo.md, make start-lo). That record ran on commit
+402a47a, before en_core's NMOS in bias went from 4 um back to 1 um, which
+moved the LO-off figure at ff_hot from 1.36 to 1.44 V; it was not run again.
+
+.. image:: plots/wake_up.png
+
+The IF outputs at tt after en rises at 10 ns, and each corner's I gain over
+the sliding windows less its final value, from the wake runs of the CI run on commit 5b36c7b.
+The dashed line is the 200 ns limit after en's edge.
+
+Reference range
+~~~~~~~~~~~~~~~
+
+runs/reference_range.md (make reference-range, commit 5b36c7b) trims every
+bench and the model's characterisation for exactly 90 and 110 uA at the iref
+pin and runs every bench that a row uses at the five corners, without
+mismatch samples. Every row that it measured is met at both levels:
+
+.. list-table:: Rows at 90 and 110 uA, extracted (runs/reference_range.md)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - 90 uA
+     - 110 uA
+     - 100 uA (CI)
+   * - gain, -4 dBm LO
+     - 10.57 dB
+     - 10.90 dB
+     - 10.75 dB
+   * - iq_phase, -4 dBm LO
+     - 0.88 deg
+     - 0.62 deg
+     - 0.72 deg
+   * - if_bandwidth
+     - 433 MHz
+     - 428 MHz
+     - 430 MHz
+   * - power, tt
+     - 10.4 mW
+     - 12.3 mW
+     - 11.3 mW
+   * - model_gain_agreement
+     - 0.09 dB at tt (ss_hot failed)
+     - 0.12 dB
+     - 0.12 dB
+   * - iip3 (model)
+     - not measured at ss_hot
+     - 0.50 dBm
+     - 0.81 dBm
+   * - nf_dsb (estimate)
+     - 17.3 dB
+     - 17.2 dB
+     - 17.2 dB
+   * - power_down_current
+     - 1.02 uA
+     - 1.02 uA
+     - 1.02 uA
+   * - start_up_vce
+     - 1.44 V
+     - 1.44 V
+     - 1.44 V
+   * - wake_up
+     - 157 ns
+     - 147 ns
+     - 152 ns
+
+The record is incomplete. It ran beside the last CI run at the lowest CPU
+priority, and 8 to 9 of the 30 conv runs at each level (at ss_cold and
+other corners) did not finish within signoff's 30 minute time-out, so
+iq_gain_diff, vce_max and lo_common_mode_stability were not measured at
+either level; at 90 uA the s11 run at ss_hot timed out as well and the model
+bench's operating point failed at ss_hot. The reference range that this
+datasheet states is therefore 90 to 110 uA for the rows in the table above;
+the I/Q gain difference, the running HBT voltages and the LO common mode
+away from 100 uA wait for the record to be run again on its own.
+
 Behavioural model
 -----------------
 
@@ -509,12 +794,13 @@ driven differentially from ideal sources that also return the CB current.
    * - glo, clo, gin, cin, idd
      - The same runs at 250 mV, the pin amplitude near -4 dBm LO.
 
-The fitted values at tt, from the last CI run, are g1 = 10.6 mA/V,
+The fitted values at tt, from the CI run on commit 5402fc0 before bias was
+drawn, were g1 = 10.6 mA/V,
 g3 = -0.037 A/V^3, n = 1.48 (I and Q), rf_gain = 0.98, a phase term of
 -4.4 degrees at 250 mV that bends by -10.6 degrees/V^2 about it, rt =
 517 ohm, fpole = 520 MHz, vdc = 0.694 V, rout = 94 ohm, gin = 10.5 mS with
-cin = 12 fF per emitter pin, and clo = 15 fF across the LO pins. n is 1.35 at
-ff_hot and 1.69 at ss_cold.
+cin = 12 fF per emitter pin, and clo = 15 fF across the LO pins. In the CI
+run on commit 5b36c7b n is 1.46 at tt, 1.33 at ff_hot and 1.67 at ss_cold.
 
 The model bench (``model`` in signoff/wasiq.toml) runs the characterisation
 at every corner, then the converter with the model in place of both mixer
@@ -524,9 +810,9 @@ gain difference between the two as model.gain_error_db. IIP3 comes from a
 two-tone run of the model converter at 5.800 and 5.810 GHz, fitted from 30 to
 130 ns. The bench first predicts the intercept from g3 and the RF source's
 gain to the emitters, runs the tones 25 and 17 dB below it, and checks that
-IM3 grows by 2.5 to 3.5 dB per dB (it reads 2.99 to 3.02).
+IM3 grows by 2.5 to 3.5 dB per dB.
 
-.. list-table:: Model against the transistors (last CI run, extracted core)
+.. list-table:: Model against the transistors (CI run on commit 5b36c7b, extracted cells)
    :header-rows: 1
    :widths: 14 14 14 14 14 15 15
 
@@ -538,54 +824,59 @@ IM3 grows by 2.5 to 3.5 dB per dB (it reads 2.99 to 3.02).
      - Phase error, model / transistors
      - n (I)
    * - tt
-     - 11.85 / 11.83 dB
-     - 12.05 / 11.97 dB
-     - 0.08 dB
-     - 3.98 dBm
-     - 0.00 / 0.15 deg
-     - 1.48
-   * - ss_cold
-     - 12.47 / 12.48 dB
-     - 12.62 / 12.58 dB
-     - 0.05 dB
-     - 0.85 dBm
-     - 0.69 / 0.48 deg
-     - 1.69
-   * - ss_hot
-     - 11.38 / 11.40 dB
-     - 11.70 / 11.62 dB
-     - 0.08 dB
-     - 2.48 dBm
-     - 0.17 / 0.24 deg
-     - 1.43
-   * - ff_cold
-     - 11.85 / 11.82 dB
-     - 11.98 / 11.92 dB
-     - 0.06 dB
-     - 4.99 dBm
-     - 0.41 / 0.55 deg
-     - 1.46
-   * - ff_hot
-     - 10.82 / 10.81 dB
-     - 11.13 / 11.04 dB
+     - 11.82 / 11.81 dB
+     - 12.03 / 11.94 dB
      - 0.09 dB
-     - 4.15 dBm
-     - 0.51 / 0.61 deg
-     - 1.35
+     - 3.99 dBm
+     - 0.09 / 0.22 deg
+     - 1.46
+   * - ss_cold
+     - 12.43 / 12.45 dB
+     - 12.59 / 12.52 dB
+     - 0.07 dB
+     - 0.81 dBm
+     - 0.64 / 0.45 deg
+     - 1.67
+   * - ss_hot
+     - 11.37 / 11.38 dB
+     - 11.71 / 11.59 dB
+     - 0.12 dB
+     - 2.49 dBm
+     - 0.04 / 0.20 deg
+     - 1.42
+   * - ff_cold
+     - 11.81 / 11.79 dB
+     - 11.94 / 11.88 dB
+     - 0.06 dB
+     - 4.92 dBm
+     - 0.41 / 0.62 deg
+     - 1.44
+   * - ff_hot
+     - 10.76 / 10.75 dB
+     - 11.07 / 10.98 dB
+     - 0.10 dB
+     - 4.41 dBm
+     - 0.65 / 0.72 deg
+     - 1.33
 
-The model follows the gain within 0.09 dB at every corner, and its phase
+The model follows the gain within 0.12 dB at every corner, and its phase
 error within 0.21 degree of the transistors' at -4 dBm. IIP3 is lowest at
 ss_cold. There the whole path's cubic is almost four times the input pair's
 own (-0.077 against -0.020 A/V^3), so the load and the follower, at the
 0.35 V IF level of that corner, set it, and the held sweep was narrowed to
 30 mV to fit.
 
-A slip that the model cannot follow is planted as center_tap_decap: the
-center-tap decoupling capacitors in bias written on the quad side of the
-100 ohm feed. The quads then oscillate in common mode, the transistor
-converter loses 5.4 dB on the weak channel at tt and 7.6 dB at ff_cold, and
-model_gain_agreement fails. The CB reference fault moves the model's gain
-with the transistors' and its IIP3 by -3.2 dB at tt (runs/cb_reference_model.md).
+A slip that the model cannot follow is planted as secondary_load: the LO
+transformer's 580 ohm secondary load written from one end of the secondary
+to gnd in place of across it. The model is characterised with the LO forced
+at the quad pins and takes no bias from them, so it keeps its gain, while in
+the transistor converter the load draws the center tap down through the
+winding and the quads lose their bias. The fault is rerun on the model row
+at tt alone, model_gain_agreement_typical, which it fails by 52 dB (CI run on
+commit 5b36c7b). An earlier form of the CB reference fault, the
+reference device written with ten emitters, moved the model's gain with the
+transistors' and its IIP3 by -3.2 dB at tt (runs/cb_reference_model.md,
+commit 92113b7, bias as a schematic).
 
 Receiver design notes
 ---------------------
@@ -594,14 +885,15 @@ I/Q phase error over the LO range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The specification holds the phase error at -4 dBm LO only, where the worst
-extracted figure is 0.61 degree. Across the LO range it grows toward the top,
+extracted figure is 0.72 degree. Across the LO range it grows toward the top,
 because each channel's IF phase still moves with its own LO amplitude, and
 unequal drive turns that into phase error. At +1 dBm with 3 dB of skew the
-phase error reaches 4.6 degrees at ss_hot (extracted, last CI run), which is
+phase error reaches 4.39 degrees at ss_hot (extracted, CI run on commit
+5b36c7b), which is
 above the 3 degree limit that applies at -4 dBm. A receiver that calibrates
 I/Q phase at one LO level should calibrate at the level it will use.
 
-.. list-table:: Phase error against LO power, 3 dB loss on the I port, extracted, 3 ps step (runs/conv_timestep.md)
+.. list-table:: Phase error against LO power, 3 dB loss on the I port, extracted, 4 ps step (runs/conv_timestep.md)
    :header-rows: 1
    :widths: 25 25 25 25
 
@@ -610,16 +902,17 @@ I/Q phase at one LO level should calibrate at the level it will use.
      - -4 dBm
      - +1 dBm
    * - tt
-     - 0.13 deg
-     - 0.16 deg
-     - 1.54 deg
+     - 0.10 deg
+     - 0.22 deg
+     - 1.70 deg
    * - ss_hot
-     - 0.58 deg
-     - 0.25 deg
-     - 4.57 deg
+     - 0.64 deg
+     - 0.19 deg
+     - 4.37 deg
 
-At +1 dBm the 3 ps step reads about 0.3 degree more than a 1 ps step (4.29
-degrees at ss_hot), so these figures lean to the pessimistic side. The
+At +1 dBm the 4 ps step reads 0.12 to 0.22 degree more than a 1 ps step
+(4.25 degrees at ss_hot, 1.48 at tt), so these figures lean to the
+pessimistic side. The
 lo_law bench drives each quad from its own source and sweeps its LO
 amplitude alone (runs/lo_law.md). On the extracted core each channel's IF
 phase moves by 8.3 degrees from 180 to 670 mV at ss_hot and by 3.1 degrees
@@ -631,9 +924,10 @@ The model sweep of runs/lo_sweep.md covers every corner from -10 to +4 dBm in
 error stays below 1.8 degrees over the whole range except at ss_hot, where it
 reaches 2.66 degrees at +1 dBm with the loss on the I port. The model reads
 low at the top of the range, because its parabola in the LO amplitude does
-not quite follow the steepening phase law. At +1 dBm it gives 2.66 degrees at
-ss_hot where the extracted core gives 4.57, and 1.13 against 1.54 degrees at
-tt. At -10 and -4 dBm it is within 0.2 degree of the extracted core.
+not quite follow the steepening phase law. At +1 dBm it gave 2.66 degrees at
+ss_hot where the extracted core then gave 4.57, and 1.13 against 1.54 degrees
+at tt (both at the 3 ps step, bias as a schematic). At -10 and -4 dBm it was
+within 0.2 degree of the extracted core.
 
 Across the ISM band, with the LO from 5.685 to 5.835 GHz and RF 40 MHz above
 (runs/ism_band.md, model), the phase error at -4 dBm stays at or below
@@ -651,11 +945,16 @@ Two in-band blockers beat onto the IF. With tones at 5.82 and 5.86 GHz a
 40 MHz beat appears on if_i and if_q, equal and in phase. The single-ended,
 DC-coupled output follows the mirror diode, and the diode follows the quads'
 common-mode current, so the rectified RF envelope reaches the IF. Nothing in
-the circuit rejects it. The beat is common to both channels while the wanted
-signal is in quadrature, so the receiver can reject it as common mode between
-I and Q. No row holds it.
+the circuit rejects it, and the receiver cannot reject it either. A low-IF or
+image-reject receiver forms I + jQ, and a beat equal and in phase on I and Q
+splits equally between the wanted sideband and the image: half its power
+lands on the wanted channel. The in-band interference is therefore 3 dB below
+the beat referred to the input on either channel. With two -25 dBm blockers
+that is about -75 dBm at tt and -68 dBm at ff_hot (the referred beats of
+-72.1 and -64.9 dBm on the worse channel, below). No row holds it.
 
-On the extracted core (runs/blockers.md), the worse channel's IIP2 with
+On the extracted core (runs/blockers.md, commit 92113b7, before the power-down
+circuits and with bias as a schematic), the worse channel's IIP2 with
 -25 dBm per blocker is +22.1 dBm at tt and +14.9 dBm at ff_hot, and the beat
 grows by 1.95 to 2.14 dB per dB up to -15 dBm. At -25 dBm the beat is 0.3 mV
 at tt and 0.6 mV at ff_hot, equal on the two channels within 1 dB and in
@@ -668,8 +967,8 @@ no even-order term, so it cannot show the beat.
 Input compression and IIP3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The IIP3 row is held on the model, whose worst figure is 0.85 dBm at ss_cold
-and 3.98 dBm at tt (model bench, last CI run), 20.8 dB above the
+The IIP3 row is held on the model, whose worst figure is 0.81 dBm at ss_cold
+and 3.99 dBm at tt (model bench, CI run on commit 5b36c7b), 20.8 dB above the
 specification's -20 dBm. runs/linearity.md sweeps the LO from -10 to +4 dBm
 on the model at tt and ss_cold, the corner of the lowest model IIP3, and
 checks IIP3 and the input 1 dB compression point on the extracted core at
@@ -718,8 +1017,8 @@ input-referred noise against 50 ohm, has 3.9 dB (pi^2/4) added for
 switching. That puts it 3 dB above the DSB figure of an ideal switch, to
 allow for the quads' own switching noise.
 
-The estimate is 16.9 dB worst at ss_hot and 15.5 dB at tt (extracted, last
-CI run), against the specification's stretch limit of 18 dB, and 17.2 dB worst
+The estimate is 17.2 dB worst at ss_hot and 15.7 dB at tt (extracted, CI
+run on commit 5b36c7b), against the specification's stretch limit of 18 dB, and 17.2 dB worst
 on the schematic (c72a407). The balun is not in the noise bench, so its loss
 is not counted. Its own AC check reads about 1.1 dB of loss at the crossing
 corners (runs/crossings.md), and a passive loss ahead of the converter adds
@@ -728,9 +1027,10 @@ to the noise figure.
 Power
 ~~~~~
 
-The converter takes 11.4 mW at 2.5 V and 27 C on typical devices, about
-4.6 mA, with the 100 uA reference counted once. The conv bench gives the
-same figure on the schematic (c72a407) and extracted (last CI run). Power is
+The converter takes 11.3 mW at 2.5 V and 27 C on typical devices, about
+4.5 mA, with the 100 uA reference counted once. The conv bench gives the
+same figure within 0.1 mW on the schematic (c72a407) and extracted (CI run
+on commit 5b36c7b). Power is
 recorded at tt only. Most of it is carried by the 24 CB units, which run at
 1.4 iref each.
 
@@ -745,7 +1045,7 @@ below 0.56 dB (extracted). The lower edge is set by the weak quad's swing at
 W3), mostly through the base stoppers and the emitter-node current described
 under porting, not through headroom.
 
-.. list-table:: I/Q gain difference against LO power, 3 dB loss on the I port, extracted, 3 ps step (runs/conv_timestep.md)
+.. list-table:: I/Q gain difference against LO power, 3 dB loss on the I port, extracted, 4 ps step (runs/conv_timestep.md)
    :header-rows: 1
    :widths: 25 25 25 25
 
@@ -755,12 +1055,12 @@ under porting, not through headroom.
      - +1 dBm
    * - tt
      - 0.34 dB
-     - 0.15 dB
-     - 0.01 dB
+     - 0.13 dB
+     - 0.03 dB
    * - ss_hot
      - 0.56 dB
-     - 0.22 dB
-     - 0.07 dB
+     - 0.21 dB
+     - 0.10 dB
 
 The lo_law record shows the same edges against LO amplitude at one quad
 (runs/lo_law.md, extracted). At ss_hot the gain rises by 0.59 dB from 180 to
@@ -803,36 +1103,37 @@ Design and Measurement Performance), and wasiq's are simulations.
      - 2.3 to 2.7 V, -40 to 105 C
    * - Power
      - 3.875 mW at 2.5 V
-     - 11.4 mW at 2.5 V, 27 C (tt, extracted)
+     - 11.3 mW at 2.5 V, 27 C (tt, extracted)
    * - Conversion gain
      - 7 dB
-     - 10.81 dB worst, 11.83 dB at tt (extracted)
+     - 10.75 dB worst, 11.80 dB at tt (extracted)
    * - I/Q gain difference
      - within 1 dB for LO from -7 to +1 dBm, amplitude error below 0.3 dB
      - 0.56 dB worst for LO from -7 to +1 dBm (extracted)
    * - I/Q phase error
      - average below 2 degrees
-     - 0.61 degree worst at -4 dBm, 4.6 degrees at +1 dBm and ss_hot
+     - 0.72 degree worst at -4 dBm, 4.4 degrees at +1 dBm and ss_hot
        (extracted)
    * - IF bandwidth
      - 120 MHz
-     - 416 MHz worst (extracted)
+     - 430 MHz worst (extracted)
    * - RF match
      - return loss better than 10 dB from 4 to 7 GHz
-     - S11 of -13.4 dB worst from 5.6 to 5.9 GHz (extracted)
+     - S11 of -13.5 dB worst from 5.6 to 5.9 GHz (extracted)
    * - Input 1 dB compression
      - -26 dBm
      - -5.6 dBm at tt, -9.7 dBm at ss_cold (extracted, -4 dBm LO)
    * - IIP3
      - -18 dBm
-     - 0.85 dBm worst at ss_cold, 3.98 dBm at tt (model), 5.14 dBm at tt
-       (extracted)
+     - 0.81 dBm worst at ss_cold, 3.99 dBm at tt (model), 5.14 dBm at tt
+       (extracted, earlier circuit)
    * - DSB noise figure
      - 20 dB
-     - 16.9 dB worst, estimate from .noise (extracted)
+     - 17.2 dB worst, estimate from .noise (extracted)
    * - Size
      - 1 mm by 1 mm die, mostly passives
-     - iq_core 124.6 um by 117.1 um, passives not drawn
+     - iq_core 124.6 um by 120.8 um and bias 120.9 um by 143.8 um, passives
+       not drawn
 
 The changes below are listed from the RF input to the IF output, after the
 two that shape all of them.
@@ -844,13 +1145,17 @@ The original uses SiGe HBTs with 0.3 um by 1.9 um emitters in the input
 stage and the quads. wasiq uses npn13G2 units with one emitter (Nx=1)
 throughout, sg13_hv MOS, rppd and cap_cmim. npn13G2 breaks down near 1.6 V,
 so no HBT may see more than 1.5 V collector-emitter at any corner or LO
-level. The follower's collector therefore takes a diode, the copy device in
-bias that feeds the load replica has 7.8 kohm in series so that it sees at
-most 1.2 V at 2.7 V, and the branches that span the supply use sg13_hv MOS.
+level, in every state of the macro: running, powered down, without its
+reference, and through supply ramps and the enable's edges. The follower's
+collector therefore takes a diode, the copy device in bias that feeds the
+load replica sits under an sg13_hv NMOS cascode whose gate is one Vbe and one
+PMOS Vsg, and the branches that span the supply use sg13_hv MOS. In
+power-down every node that an HBT spans is held (see Power-down, wake-up and
+start-up).
 
-Shown by: benches/conv.sp, row vce_max (1.17 V worst, extracted, ff_hot at
-+1 dBm). The planted fault cb_reference takes the copy device to 1.67 V at
-ff_hot, which fails that row (CI catches the same fault by its phase error).
+Shown by: benches/conv.sp, row vce_max (1.18 V worst, ff_hot at +1 dBm, extracted, running), and
+benches/bias_start.sp, rows bias_vce and start_up_vce (1.44 V worst, ff_hot, every
+state).
 
 Supply and temperature range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -875,7 +1180,7 @@ return. The paper chose common base for its bandwidth and its easy broadband
 match. wasiq keeps the common-base stage and the DC return through the
 balun, but builds each side of each channel from six separately drawn Nx=1
 units, each with 357 ohm of rppd in its emitter, at 1.4 iref per unit
-(141.1 uA at tt, extracted).
+(140.2 uA at tt, extracted).
 
 The kit draws npn13G2 area with a 10 percent sigma per instance whatever its
 emitter count, and the I and Q input devices share each balun output. With
@@ -895,7 +1200,7 @@ The balun keeps the original's lumped C-L-C Marchand form, retuned to
 so a choke grounds the pad and its susceptance is taken out of the input
 capacitor.
 
-Shown by: benches/s11.sp, row s11 (-13.4 dB worst, extracted, ff_cold).
+Shown by: benches/s11.sp, row s11 (-13.5 dB worst, extracted, ff_cold).
 benches/conv.sp, rows iq_gain_diff_mismatch and iq_gain_diff_mismatch_hot,
 and runs/mismatch_30_tt.md and runs/mismatch_30_ss_hot.md for the split.
 benches/balun.sp checks the balun model alone.
@@ -918,7 +1223,7 @@ termination, whose rppd spread then shows up as 1.3 to 4.3 degrees of phase
 error (finding R3). Each wasiq transformer is therefore tuned on its primary
 (258 fF shunt and 299 fF in series) and loaded with 580 ohm of rppd across
 its secondary, about 560 ohm with the quad. It works as an impedance
-transformer from 50 ohm, and the weak quad sees 185 mV at ss_hot, -7 dBm,
+transformer from 50 ohm, and the weak quad sees 184 mV at ss_hot, -7 dBm,
 with 3 dB of skew. Tuning across the secondary instead gave only about
 142 mV (Design failures, section "LO transformer tuned on the secondary").
 
@@ -949,7 +1254,7 @@ ss_hot fell from 22.6 to 8.3 degrees (Design failures, sections "Quad
 oscillation through the transformer's center tap" and "IF phase that follows
 the LO amplitude").
 
-Shown by: benches/conv.sp, own row lo_common_mode_stability (3.3 mV worst,
+Shown by: benches/conv.sp, own row lo_common_mode_stability (2.2 mV worst,
 extracted, ff_cold at +1 dBm, where an oscillation reads hundreds of mV),
 and benches/lo_law.sp with runs/lo_law.md for the phase law before and after
 the repair and the one-variable runs that found its cause.
@@ -965,8 +1270,8 @@ IF gain (about 12 dB at tt) and holds the output's DC level at the diode
 node. Cf places the IF pole near 500 MHz to filter LO leakage while keeping
 the bandwidth well above 100 MHz.
 
-Shown by: benches/ifbw.sp, row if_bandwidth (416 MHz worst, extracted,
-ss_hot), and benches/ifloop.sp, row if_stability (0.07 dB of peaking up to
+Shown by: benches/ifbw.sp, row if_bandwidth (430 MHz worst, extracted,
+ss_hot), and benches/ifloop.sp, row if_stability (0.06 dB of peaking up to
 20 GHz). The planted fault if_pole_cap writes Cf ten times too large and is
 caught by if_bandwidth.
 
@@ -997,32 +1302,38 @@ runs/lo_sweep.md, with the extracted-core points at -10 dBm as markers.
 
 I/Q phase error against LO power at each corner with the loss on either
 port, from the model runs of runs/lo_sweep.md. The markers are the extracted
-core, from the sign-off conv runs at -7, -4 and +1 dBm of the last CI run and
-the record's runs at -10 dBm. Above about +2 dBm the strong quad passes
+core, from the sign-off conv runs at -7, -4 and +1 dBm of an earlier CI run,
+before bias was drawn, and the record's runs at -10 dBm. This plot was not
+drawn again for this release. Above about +2 dBm the strong quad passes
 700 mV, where the model holds its phase term, so the fall of the curves there
 belongs to the model. At +1 dBm the model reads low, most at ss_hot.
 
 .. image:: plots/if_response.png
 
 IF response of the ifbw bench at each corner on the extracted core, with the
-quad held switched, drawn from the last CI run.
+quad held switched, drawn from the CI run on commit 5b36c7b.
 
 .. image:: plots/two_tone.png
 
 Tone and IM3 output of each channel against the input power per tone, from
-the model bench's two two-tone runs at tt in the last CI run, with the lines
+the model bench's two two-tone runs at tt in the CI run on commit 5b36c7b, with the lines
 of slope 1 and 3 that meet at the intercept.
 
 .. image:: plots/s11.png
 
 RF input S11 from 5.5 to 6.0 GHz at each corner, from the s11 bench of the
-last CI run on the extracted core.
+CI run on commit 5b36c7b on the extracted cells.
 
 .. image:: plots/iq_core_layout.png
 
 The drawn iq_core, with the CB units of both channels in one array on the
-axis and the Q core the mirror image of the I core, from the GDS that the
+axis (the Q units flipped upside down, not mirrored) and the Q core the
+mirror image of the I core, from the GDS that the
 last build drew.
+
+.. image:: plots/bias_layout.png
+
+The drawn bias in its four rows, from the GDS that the last build drew.
 
 Logic
 -----

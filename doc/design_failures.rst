@@ -245,7 +245,8 @@ at 8 um alone gave 1.25 V. The 8 and 4 um pair went into the second CI run,
 where the operating point then failed at four of the ten mismatch samples
 at ss_hot and at tt in the AC benches; with en_core's NMOS back at 1 um
 every one of those samples converged. The holdb PMOS is now 8 um and
-en_core's NMOS 1 um. The cores' inverters were left, because the change
+en_core's NMOS 1 um, and the quads read 1.44 V at ff_hot (CI run on commit
+5b36c7b). The cores' inverters were left, because the change
 would have meant drawing iq_core again.
 
 Enable edge of 1 ns at ss_hot

@@ -242,8 +242,8 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
        brings the taps to their level in about 25 ns.
      - bias_start at every corner, in CI twice: the locked row bias_vce in
        signoff/bias.toml and the own row start_up_vce in signoff/wasiq.toml
-       (supply ramps of 2 and 20 ns, LO off; @@V1CI). With the LO at +1 dBm
-       the ramps are recorded in runs/start_lo.md (make start-lo, @@V1LO).
+       (supply ramps of 2 and 20 ns, LO off; 1.44 V worst, ff_hot, at the end of the 2 ns ramp, CI run on commit 5b36c7b). With the LO at +1 dBm
+       the ramps are recorded in runs/start_lo.md (make start-lo, 1.36 V worst at ff_hot at the end of the 2 ns ramp, on commit 402a47a, before en_core's NMOS went back to 1 um; not run again).
    * - V2
      - The reference removed at -4 dBm LO: the macro still draws 3.7 to
        5.8 mW, the IF outputs sit at 1.2 to 1.6 V, and an HBT reaches 1.71 V
@@ -258,7 +258,7 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
      - Own rows power_down_current (at most 10 uA with en low and the
        reference off) and wake_up (at most 200 ns) at every corner, and
        bias_start's removal of the reference with en high, all in CI
-       (@@V2CI).
+       (0.53 to 1.02 uA, 106 to 152 ns, and 0.95 to 1.94 mA with the reference removed and en high, no HBT above 1.5 V; CI run on commit 5b36c7b).
    * - V4
      - Each bench's 200 kohm across its 100 uA source added
        (vdd - V(iref))/200 kohm, so the reference ran at 106.8 to 109.7 uA
@@ -270,8 +270,8 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
        exactly 100 uA at the pin. The reference and copy units were retrimmed
        (660 ohm, 5.1 um of rppd) for 140 uA a CB unit at tt.
      - Own row reference_current (99.9 to 100.1 uA) at every corner in CI
-       (@@V4CI). runs/reference_range.md (make reference-range) runs every
-       row at 90 and 110 uA at the five corners (@@V4REC).
+       (99.9995 to 100.0000 uA over the 20 conv runs that carry it, CI run on commit 5b36c7b). runs/reference_range.md (make reference-range) runs every
+       row at 90 and 110 uA at the five corners (commit 5b36c7b, without mismatch samples: every row it measured is met at both levels, but 8 to 9 of the 30 conv runs a level timed out beside the CI run, so iq_gain_diff, vce_max and lo_common_mode_stability are not measured there).
    * - V5
      - The datasheet said the receiver could reject the blocker beat as I/Q
        common mode. A low-IF receiver forms I + jQ, so a beat equal and in
@@ -280,18 +280,23 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
      - The sentence is withdrawn. The datasheet states the in-band
        interference, 3 dB below the beat referred to the input on either
        channel.
-     - Datasheet, from runs/blockers.md (@@V5REC).
+     - Datasheet, from runs/blockers.md (commit 92113b7, bias as a schematic): with two -25 dBm blockers the beat referred to the input is -72.1 dBm at tt and -64.9 dBm at ff_hot on the worse channel, so the in-band interference is about -75 and -68 dBm.
    * - V7
-     - CI took 34 minutes against its 30 minute aim, 14 of them the reruns of
+     - CI took 36 minutes against its 30 minute aim, 14 of them the reruns of
        center_tap_decap, whose oscillating quads slow every transistor conv
        run to about 6 minutes.
      - minor
      - center_tap_decap is replaced by secondary_load: the LO transformer's
        secondary load written from one end of the secondary to gnd. The
        model takes no bias from its LO pins, so it keeps its gain while the
-       transistors lose their quad bias; no run slows down.
-     - Planted fault secondary_load, caught by model_gain_agreement at every
-       corner in CI (@@V7CI). CI's wall time is in the README.
+       transistors lose their quad bias; no run slows down, and it is rerun
+       on the model row at tt alone (model_gain_agreement_typical). Drawing
+       bias doubled the MOS instances of a conv run, so the transient
+       benches now use KLU (Design failures, "Simulation time of the drawn
+       bias"), the model bench runs its block and two-tone runs side by
+       side, and the conv step is 4 ps (runs/conv_timestep.md).
+     - Planted fault secondary_load, caught by model_gain_agreement_typical
+       in CI (52 dB at tt; the three circuit faults' reruns took 582 s side by side in the CI run on commit 5b36c7b). CI's wall time is in the README.
    * - V8
      - Stale statements: R2 cited a record that does not exist under that
        name (and 0.13 dB, now 0.10), the design failures named a 2 ps conv
@@ -317,7 +322,7 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
        once o has risen, and it turns off at once. iq_core is drawn again
        with these devices.
      - bias_start and power_down_current as for V1 and V2. The IF outputs
-       read @@S1IF in power-down.
+       read under 1 uV (0.24 to 0.64 uV over the corners, bias_start) in power-down.
    * - S2
      - A 2 ns ramp to 2.7 V at ff_hot with vb held back: the quad collectors
        follow vdd through the PMOS diode while each emitter node floats near
@@ -331,7 +336,7 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
        taps', so its delay follows their charge time over corner. The tap
        decoupling stays returned to gnd.
      - bias_start as for V1, and wake_up. lo_common_mode_stability at every
-       corner in CI (@@S2CM).
+       corner in CI (2.2 mV worst, ff_cold at +1 dBm, CI run on commit 5b36c7b).
    * - S3
      - The bias copy's Vce is the replica voltage less its current times
        8.44 kohm, so with vb held, en low or the reference absent it reads
@@ -340,5 +345,6 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
      - An sg13_hv NMOS cascode replaces the drop resistor. Its gate is one
        Vbe and one PMOS Vsg, at most 1.5 V plus a threshold in every state,
        and it is off with en low. The replica and divider are switched by en.
-     - bias_vce in signoff/bias.toml covers xcopy with the extracted bias
-       (@@S3CI).
+     - bias_vce in signoff/bias.toml covers xcopy with the extracted bias.
+       The copy is the worst HBT of the whole start-up run at ff_cold,
+       1.41 V when en falls with the reference off (CI run on commit 5b36c7b).
