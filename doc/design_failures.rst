@@ -288,3 +288,14 @@ replica, cascode gate and center taps at their running levels mended the AC
 benches. A gmin of 0.1 nS in place of 1 pS mended every failing sample and
 the model's switching run at ss_hot, and it is used in every transient bench
 and in the model's characterisation.
+
+CB reference fault on a schematic no longer simulated
+-----------------------------------------------------
+
+The planted fault cb_reference wrote the reference device in ip/bias.sp with
+ten emitters. Once bias was drawn, the converter runs on bias's extracted
+netlist, which the patch did not touch, so the fault changed nothing and was
+not caught (CI run on commit d25fe83). The kit draws npn13G2 as a fixed
+one-emitter cell, so the fault is now the reference degeneration written and
+drawn 0.5 um long in place of 5.1 um, rebuilt with `make layout`, and
+iq_phase catches it (8.1 degrees at ss_cold, CI run on commit 5b36c7b).

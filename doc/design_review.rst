@@ -291,10 +291,11 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
        model takes no bias from its LO pins, so it keeps its gain while the
        transistors lose their quad bias; no run slows down, and it is rerun
        on the model row at tt alone (model_gain_agreement_typical). Drawing
-       bias doubled the MOS instances of a conv run, so the transient
-       benches now use KLU (Design failures, "Simulation time of the drawn
-       bias"), the model bench runs its block and two-tone runs side by
-       side, and the conv step is 4 ps (runs/conv_timestep.md).
+       bias doubled the MOS instances of a conv run; the model bench now
+       runs its block and two-tone runs side by side and the conv step is
+       4 ps (runs/conv_timestep.md). KLU was tried and dropped for its
+       operating point (Design failures, "Simulation time of the drawn
+       bias"). CI still takes about 70 minutes: not met.
      - Planted fault secondary_load, caught by model_gain_agreement_typical
        in CI (52 dB at tt; the three circuit faults' reruns took 582 s side by side in the CI run on commit 5b36c7b). CI's wall time is in the README.
    * - V8
