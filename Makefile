@@ -2,10 +2,10 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCHES := conv s11 ifbw ifloop noise bias_start wake
+CONFIGS := signoff/wasiq.toml $(filter-out signoff/wasiq.toml %.limits.toml,$(wildcard signoff/*.toml))
+TT_BENCHES := conv s11 ifbw ifloop noise wake
 
-.PHONY: all build test sim passives plots layout model crossings records lo-sweep ism-band linearity blockers fault-model reference-range start-lo check pending clean
+.PHONY: all build test sim passives plots layout extracted model crossings records lo-sweep ism-band linearity blockers fault-model reference-range start-lo extraction-merge check pending clean
 
 all: build
 
@@ -16,13 +16,24 @@ layout:
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/iq_core.py
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias.py
 
+# Magic's netlist of each drawn cell, and the same with its parallel MOS fingers merged
+# (runs/extraction_merge.md: the merged netlists are not signed off on)
+DRAWN := iq_core bias
+extracted: layout
+	rm -f $(foreach cell,$(DRAWN),build/extracted/$(cell).spice build/extracted/$(cell).merged.spice)
+	$(SIGNOFF) extract signoff/wasiq.toml $(DRAWN)
+	@for cell in $(DRAWN); do \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
+
 # behavioural mixer core
 model:
 	mkdir -p build/model
 	openvaf model/wasiq_core.va -o build/model/wasiq_core.osdi
 
-# the drawn core, the model, and the generated save list for the HBT terminals checked against its generator
-build: layout model
+# the drawn cells with their netlists, the model, and the generated save list for the HBT
+# terminals checked against its generator
+build: extracted model
 	$(PYTHON) -m measure.hbt_nodes --check
 
 test:
@@ -33,6 +44,7 @@ sim: build
 	@for bench in $(TT_BENCHES); do \
 	  $(SIGNOFF) sim signoff/wasiq.toml $$bench --corner tt || exit 1; \
 	done
+	$(SIGNOFF) sim signoff/bias.toml bias_start --corner tt
 
 # AC checks of the passive models at typical
 passives:
@@ -78,16 +90,35 @@ reference-range: build
 start-lo: build
 	$(PYTHON) runs/start_lo.py > runs/start_lo.md.new && mv runs/start_lo.md.new runs/start_lo.md
 
+# split against merged MOS fingers (about 30 minutes)
+extraction-merge: build
+	rm -rf build/extraction_merge
+	$(SIGNOFF) sim signoff/wasiq.toml conv --corner tt,ss_hot --samples 0 --at plo=-4 --at lo_skew_db=3 --out build/extraction_merge/conv
+	$(SIGNOFF) sim signoff/wasiq.toml wake --corner ss_hot --samples 0 --out build/extraction_merge/wake
+	$(SIGNOFF) sim signoff/bias.toml bias_start --corner ff_hot --samples 0 --out build/extraction_merge/bias_start
+	$(PYTHON) -m runs.extraction_merge > runs/extraction_merge.md.new && mv runs/extraction_merge.md.new runs/extraction_merge.md
+
+
 pending:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 
+# The configurations run side by side, the converter's first: it holds the longest runs, and the
+# others fill the cores at its start. Each log is printed whole once all have ended.
 check: build test
-	@status=0; \
+	@mkdir -p build/check; \
 	for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
 	done; \
-	$(MAKE) --no-print-directory pending; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/check/$$name.log; \
+	  [ "$$(cat build/check/$$name.status)" = 0 ] || status=1; \
+	done; \
+	echo "signoff/pending:"; sed 's/^/  /' signoff/pending; \
 	exit $$status
 
 clean:

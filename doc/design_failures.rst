@@ -299,3 +299,28 @@ not caught (CI run on commit d25fe83). The kit draws npn13G2 as a fixed
 one-emitter cell, so the fault is now the reference degeneration written and
 drawn 0.5 um long in place of 5.1 um, rebuilt with `make layout`, and
 iq_phase catches it (8.1 degrees at ss_cold, CI run on commit 5b36c7b).
+
+Merged fingers that lost their gate count
+-----------------------------------------
+
+The first merged netlists wrote each group of parallel fingers as one device
+with the summed width and ng = 1. The kit's PSP model takes each finger's
+width as w / ng, and with it the gate resistance, so the PMOS mirror's six
+12.5 um fingers became one 75 um finger with 36 times their gate resistance.
+At ss_hot the held IF response fell by 2.2 dB at 1 GHz and 0.15 dB at 200 MHz,
+and the model bench stopped because one pole no longer fitted it (1.18 dB up
+to 1 GHz). The merged device now carries ng equal to its number of fingers,
+and the held response at 1 GHz is within 0.22 dB of the split netlist and
+within 0.01 dB at 200 MHz.
+
+Held sweeps that started at their far end
+-----------------------------------------
+
+On the merged netlist the model's held run took minutes and then failed at tt.
+Its DC sweep started at -60 mV of emitter drive, where the operating point
+failed after gmin and source stepping, and the solver's guess that it left
+behind failed the AC analysis and both output-resistance sweeps as well. The
+same deck passed on the split netlist, which only reorders the matrix. The AC
+analysis now runs first, at the trimmed operating point, and every DC sweep
+runs outward from zero in two halves, so each starts where the last solution
+was found. The held run takes about 6 CPU seconds.

@@ -17,6 +17,7 @@ LO_SKEW_DB = 3
 # 34 to 50 dB under the tones, clear of the simulator's noise and of compression
 TWO_TONE_BELOW_DB = (25, 17)
 TWO_TONE_STOP = 130e-9
+TWO_TONE_STEP = "3p"
 TONE_SPACING = 10e6
 
 
@@ -49,7 +50,7 @@ def conv_body(model, plo=PLO, lo_skew_db=LO_SKEW_DB, prf=-40, two_tone=False, lo
         body = re.sub(r"(?m)^vrf rf_open 0 .*$",
                       f"vrf rf_open rf_second dc 0 sin(0 {{rf_amplitude}} {first:.6g})\n"
                       f"vrf_second rf_second 0 dc 0 sin(0 {{rf_amplitude}} {first + TONE_SPACING:.6g})", body)
-        body = re.sub(r"(?m)^\.tran .*$", f".tran 3p {TWO_TONE_STOP:g} 0 3p", body)
+        body = re.sub(r"(?m)^\.tran .*$", f".tran {TWO_TONE_STEP} {TWO_TONE_STOP:g} 0 {TWO_TONE_STEP}", body)
     elif rf_frequency is not None:
         body = body.replace("{rf_amplitude} 5.8g)", f"{{rf_amplitude}} {rf_frequency:.6g})")
     if lo_frequency is not None:
@@ -97,46 +98,50 @@ def intercept_estimate(plot, parameters):
     return 10 * math.log10((pins_at_intercept * source / pins) ** 2 / (8 * 50) * 1e3)
 
 
+def run(setting):
+    """Characterise, then run the model converter against the transistors; the bench's figures."""
+    folder, header, netlist = setting["folder"], setting["header"], setting["netlist"]
+
+    # The transistor run needs nothing from the model, so it runs beside the characterisation.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        transistor_run = pool.submit(run_conv, folder, "transistor_conv", conv_body(False), header, netlist)
+        parameters, _, _ = characterise.characterise(folder, header, netlist, setting["temp"])
+        with open(os.path.join(folder, "wasiq_core_model.lib"), "w") as handle:
+            handle.write(characterise.model_library(parameters))
+        model_plot = run_conv(folder, "model_conv", conv_body(True), header, netlist)
+        model = gains(model_plot)
+        estimate = intercept_estimate(model_plot, parameters)
+        transistors = gains(transistor_run.result())
+
+    # the two levels side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(TWO_TONE_BELOW_DB)) as pool:
+        two_tone_runs = [pool.submit(run_conv, folder, f"two_tone_{below}db",
+                                     conv_body(True, prf=round(estimate - below, 1), two_tone=True), header, netlist)
+                         for below in TWO_TONE_BELOW_DB]
+        plots = [done.result() for done in two_tone_runs]
+    levels = [(plot.scale, vector(plot, "v(rf_open)"), {"i": vector(plot, "v(if_i)"), "q": vector(plot, "v(if_q)")})
+              for plot in plots]
+    linearity = ip3.two_tone(*levels)
+
+    figures = {
+        "gain_error_db": max(abs(model[key] - transistors[key]) for key in ("gain_i_db", "gain_q_db")),
+        "iip3_dbm": linearity["iip3_dbm"],
+        "iip3_estimate_dbm": estimate,
+        "im3_slope_min": linearity["im3_slope_min"],
+        "im3_slope_max": linearity["im3_slope_max"],
+    }
+    for key in ("gain_i_db", "gain_q_db", "phase_err_deg"):
+        figures[f"model_{key}"] = model[key]
+        figures[f"transistor_{key}"] = transistors[key]
+    for channel, values in parameters.items():
+        figures[f"n_{channel}"] = values["n"]
+        figures[f"phase_term_{channel}_deg"] = values["phase"]
+    return figures
+
+
 def main():
     try:
-        setting = spice.environment()
-        folder, header, netlist = setting["folder"], setting["header"], setting["netlist"]
-
-        # The transistor run needs nothing from the model, so it runs beside the characterisation.
-        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-            transistor_run = pool.submit(run_conv, folder, "transistor_conv", conv_body(False), header, netlist)
-            parameters, _, _ = characterise.characterise(folder, header, netlist, setting["temp"])
-            with open(os.path.join(folder, "wasiq_core_model.lib"), "w") as handle:
-                handle.write(characterise.model_library(parameters))
-            model_plot = run_conv(folder, "model_conv", conv_body(True), header, netlist)
-            model = gains(model_plot)
-            estimate = intercept_estimate(model_plot, parameters)
-            transistors = gains(transistor_run.result())
-
-        # the two levels side by side
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(TWO_TONE_BELOW_DB)) as pool:
-            two_tone_runs = [pool.submit(run_conv, folder, f"two_tone_{below}db",
-                                         conv_body(True, prf=round(estimate - below, 1), two_tone=True), header, netlist)
-                             for below in TWO_TONE_BELOW_DB]
-            plots = [done.result() for done in two_tone_runs]
-        levels = [(plot.scale, vector(plot, "v(rf_open)"), {"i": vector(plot, "v(if_i)"), "q": vector(plot, "v(if_q)")})
-                  for plot in plots]
-        linearity = ip3.two_tone(*levels)
-
-        figures = {
-            "gain_error_db": max(abs(model[key] - transistors[key]) for key in ("gain_i_db", "gain_q_db")),
-            "iip3_dbm": linearity["iip3_dbm"],
-            "iip3_estimate_dbm": estimate,
-            "im3_slope_min": linearity["im3_slope_min"],
-            "im3_slope_max": linearity["im3_slope_max"],
-        }
-        for key in ("gain_i_db", "gain_q_db", "phase_err_deg"):
-            figures[f"model_{key}"] = model[key]
-            figures[f"transistor_{key}"] = transistors[key]
-        for channel, values in parameters.items():
-            figures[f"n_{channel}"] = values["n"]
-            figures[f"phase_term_{channel}_deg"] = values["phase"]
-        text = format_figures(figures)
+        text = format_figures(run(spice.environment()))
     except (MeasureError, RawFileError, spice.SimulationError) as error:
         print(f"model bench: error: {error}", file=sys.stderr)
         return 1

@@ -42,6 +42,7 @@ RF_AMPLITUDE = 5e-3
 # at the operating point of the 700 mV run, which then fails to converge.
 LO_RAMP = 2e-9
 SWITCHING_STOP = 35e-9
+SWITCHING_STEP = "3p"
 WINDOW = (10e-9, 35e-9)
 SPURS = tuple(harmonic * LO_FREQUENCY + offset * IF_FREQUENCY for harmonic in (1, 2, 3) for offset in (-1, 0, 1))
 
@@ -133,7 +134,7 @@ def switching_deck(amplitude):
             lines.append(f"vsense_{pin} {pin}_source {pin} 0")
             saves += [f"v({pin})", f"i(vsense_{pin})"]
     lines += [
-        f".tran 3p {SWITCHING_STOP} 0 3p",
+        f".tran {SWITCHING_STEP} {SWITCHING_STOP} 0 {SWITCHING_STEP}",
         ".save " + " ".join(saves),
         ".control",
         "set filetype=binary",

@@ -41,12 +41,17 @@ def run(folder, name, body, header, netlist):
         handle.write(f"{name}\n.include {header}\n.include {netlist}\n{body.strip()}\n.end\n")
     log = os.path.join(folder, f"{name}.log")
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    # each run's CPU seconds, for the bench's cost
+    with open(os.path.join(folder, "cpu.log"), "a") as handle:
+        handle.write(f"{name} {usage.ru_utime + usage.ru_stime:.1f}\n")
     with open(log) as handle:
         text = handle.read()
     errors = [match.group(0).strip() for match in ERROR.finditer(text)]
-    if done.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit code {done.returncode}"
+    if returncode != 0 or errors:
+        reason = errors[0] if errors else f"exit code {returncode}"
         raise SimulationError(f"ngspice failed on {deck}: {reason} (see {log})")
     return text
 

@@ -4,13 +4,11 @@ Run `signoff sim signoff/wasiq.toml conv --corner tt,ss_hot --samples 0` first; 
 runs with lo_skew_db = +3 at each LO level and corner and reruns them with each step, six at a time.
 """
 
-import os
 import pathlib
-import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+
+from runs import timestep
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build/signoff/wasiq.sim.conv/spec/conv"
@@ -20,26 +18,7 @@ LEVELS = ["-7", "-4", "1"]
 
 
 def rerun(source, name, step, spiceinit):
-    folder = ROOT / "build/timestep" / f"{name}_{step}"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(source / "cells.spice", folder)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    deck, count = re.subn(r"^\.tran .*$", f".tran 1p 55n 0 {step}", (source / "run.sp").read_text(), flags=re.M)
-    if count != 1:
-        raise RuntimeError("no single .tran line in the generated deck")
-    (folder / "run.sp").write_text(deck)
-    # user time of this ngspice alone, from its own rusage
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    if status != 0:
-        raise RuntimeError(f"ngspice failed in {folder}, see run.log there")
-    cpu = usage.ru_utime
-    figures = subprocess.run([sys.executable, "-m", "measure.conv", str(folder)], cwd=ROOT,
-                             capture_output=True, text=True, check=True).stdout
-    values = {name: float(value) for name, value in (line.split(" = ") for line in figures.strip().splitlines())}
-    return values, cpu
+    return timestep.rerun(source, ROOT / "build/timestep" / f"{name}_{step}", f".tran 1p 55n 0 {step}", "conv", spiceinit)
 
 
 def main():
