@@ -9,12 +9,14 @@ TT_BENCHES := conv s11 ifbw ifloop noise wake
 
 all: build
 
-# drawn iq_core and bias
+# drawn iq_core and bias. The kit's PCell library writes a fixed file under /tmp,
+# so KLayout runs one at a time, also across the fault copies that signoff builds
+# side by side.
 layout:
 	rm -f build/gds/iq_core.gds build/gds/bias.gds
 	mkdir -p build/gds
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/iq_core.py
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias.py
+	flock /tmp/wasiq-klayout.lock env KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/iq_core.py
+	flock /tmp/wasiq-klayout.lock env KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias.py
 
 # Magic's netlist of each drawn cell, and the same with its parallel MOS fingers merged
 # (runs/extraction_merge.md: the merged netlists are not signed off on)

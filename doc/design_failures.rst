@@ -313,14 +313,48 @@ to 1 GHz). The merged device now carries ng equal to its number of fingers,
 and the held response at 1 GHz is within 0.22 dB of the split netlist and
 within 0.01 dB at 200 MHz.
 
-Held sweeps that started at their far end
------------------------------------------
+Merged netlists that failed the operating point at ss_hot
+---------------------------------------------------------
 
-On the merged netlist the model's held run took minutes and then failed at tt.
-Its DC sweep started at -60 mV of emitter drive, where the operating point
-failed after gmin and source stepping, and the solver's guess that it left
-behind failed the AC analysis and both output-resistance sweeps as well. The
-same deck passed on the split netlist, which only reorders the matrix. The AC
-analysis now runs first, at the trimmed operating point, and every DC sweep
-runs outward from zero in two halves, so each starts where the last solution
-was found. The held run takes about 6 CPU seconds.
+With both drawn cells signed off on their merged netlists, a whole `make check`
+on the working tree before commit 1a390f7 took 1338 s of wall time and
+9014 s of user and 81 s of system CPU time on 8 cores, against about 4200 s
+of wall time for CI on split netlists. Every row was met except the two
+mismatch rows at ss_hot. Mismatch samples 2, 5, 6, 7 and 8 at ss_hot failed
+their operating point at both LO levels and both skews (20 of the 40 runs),
+and the if_pole_cap fault's ifbw run at ss_hot failed it too, so that fault
+was not caught. The nominal ss_hot runs and every tt sample converged.
+
+Merging reorders the matrix and changes the mismatch draw of every device,
+since the draws follow the instance list. The failing samples converged on
+the split netlists, and with the merged iq_core and Magic's bias four of six
+tried samples still failed, so the merged core is the part that matters.
+Each failure ends with gmin stepping, source stepping and the transient
+start all failing at a quad device. A 1 Tohm shunt on every node, gmin of
+0.01, 0.03, 0.3 and 1 nS, more gmin or source steps, more iterations,
+guesses for the quad tails and the mirror nodes, a guess or a clamp at the
+iref pin, the shorted dummies left out, and a transient start of 0.3 to
+1 us each left between two and six of the six samples failing. A transient
+start with the supplies ramped converged on all six, but to a state with no
+current at the iref pin, which is not the running state. On the merged
+netlist the model's held DC sweep, which starts at -60 mV, also failed its
+first point and left a guess that failed the analyses after it; sweeping
+outward from zero mended that, but the change was withdrawn with the merged
+netlists.
+
+The sign-off stays on Magic's split netlists, on which every operating
+point of CI converges, and the CPU budget is not met
+(runs/extraction_merge.md).
+
+KLayout runs that raced
+-----------------------
+
+In the CI run on commit 1a390f7 the if_pole_cap fault's build failed with
+FileNotFoundError on /tmp/bondpad_code_pre.py, a file that the kit's PCell
+library writes and reads back each time KLayout loads it. With the three
+configurations running side by side, the fault copies of the converter and
+of iq_core ran `make layout` at the same time, and one KLayout removed the
+file while another read it. A failed fault build is no catch, so the
+converter's sign-off failed although every row was met. The layout target
+now runs each KLayout under flock on one lock file in /tmp, so the drawings
+of every copy run one at a time.

@@ -20,6 +20,10 @@ LO network was then read against them, which gave S1 to S5. V3, V6, S4 and
 S5 concern the LO network and stand open until it is drawn; they are listed
 in signoff/pending.
 
+The power-down landing was reviewed a fourth time, which gave X1 to X8, and
+the plan that answers them gave T1 to T4. Only T3, the cost of CI, has a row
+below so far; the others stand open in signoff/pending.
+
 The status column says what stands today. "CI" means the check runs on every
 landing; "recorded" means a run outside CI whose result is kept under runs/.
 
@@ -349,3 +353,22 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
      - bias_vce in signoff/bias.toml covers xcopy with the extracted bias.
        The copy is the worst HBT of the whole start-up run at ff_cold,
        1.41 V when en falls with the reference off (CI run on commit 5b36c7b).
+   * - T3
+     - The plan's own run costs exceed its CI budget: 367 to 412
+       CPU-minutes (120 conv runs at 100 s, 5 wake runs at 9 to 18 minutes,
+       10 bias_start runs at 5 minutes, 6 model runs at 12 minutes), and
+       about 140 minutes on a 2-core machine even with conv halved.
+     - serious
+     - bias_start runs once, in signoff/bias.toml, with its own rows; the
+       three configurations run side by side; the wake rows come first
+       among the project's own; `.ci/run` prints its wall and CPU time.
+       Merged MOS fingers (layout/merge_fingers.py) brought a whole
+       sign-off to 152 CPU-minutes, but half the mismatch samples at ss_hot
+       and one fault run then failed their operating point, and no solver
+       setting mended them all (Design failures, "Merged netlists that
+       failed the operating point at ss_hot"), so CI stays on the split
+       netlists. The wake and model time steps were not chosen again. Not
+       met.
+     - runs/extraction_merge.md (by hand, not by its script). CI on commit
+       1a390f7: 2569 s of wall time and 300 CPU-minutes on 8 cores, about
+       150 minutes on 2 cores; not met.

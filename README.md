@@ -59,7 +59,7 @@ Other figures of the same CI run:
 - Start-up and power-down (bias_start): the supply draws 0.53 to 1.02 uA with en low and the reference off, and 0.16 to 0.46 uA more with it on; the iref pin then reads 0.14 to 0.35 V. With the reference lost and en high the macro draws 0.95 to 1.94 mA and stays under 1.5 V. bias releases the cores 36 to 69 ns after a 2 ns supply ramp and 40 to 76 ns after en rises. The extra power of the start-up circuits with en high is 0.007 to 0.022 mW.
 - Wake-up (wake): 106 ns (ff_cold) to 152 ns (ss_hot) from en's edge to each channel's gain within 0.5 dB of its final value.
 - The model bench's gain error is 0.06 to 0.12 dB over the corners; its phase error is within 0.21 degree of the transistors'.
-- The CI run took 4186 s of wall time on 8 cores: pytest, the bias sign-off (its bias_start runs took 564 s), iq_core's sign-off in seconds, the converter's rows in 2972 s and its three circuit faults in 582 s side by side. The reference-range record ran beside it, at the lowest CPU priority after its first ten minutes. A conv run on the default solver took 97 CPU seconds alone at tt at the 3 ps step, and the 4 ps step takes about a fifth less.
+- The CI run on commit 1a390f7 took 2569 s of wall time and 18008 CPU seconds on 8 cores, with the three configurations side by side (the converter's rows in 2094 s, bias's in 284 s, the converter's faults in 449 s). Every row of the three configurations was met and bias and iq_core ended SIGNOFF PASS, but the converter ended SIGNOFF FAIL: the if_pole_cap fault's build failed, because KLayout runs of the fault copies built side by side raced on a file that the kit's PCell library writes under /tmp (Design failures, "KLayout runs that raced"). The layout target now runs KLayout under a lock; after that change only the faults were rerun : with the lock, the if_pole_cap copy built and failed if_bandwidth at 59 MHz (`signoff run signoff/wasiq.toml --only faults` beside `signoff run signoff/iq_core.toml --only faults`, whose layout fault was caught). The whole of CI was not run again after that change. The earlier run on commit 5b36c7b took 4186 s of wall time with the configurations one after another and bias_start in two of them. One run costs, in CPU seconds on the split netlists: conv about 80 at the 4 ps step (97 at 3 ps, alone at tt), model 536 at tt (of which the five switching runs of the characterisation take 350), bias_start about 40 at ff_hot, and wake more than 900 at ss_hot. CI runs conv 120 times (30 nominal, 80 mismatch samples, 10 for the cb_reference fault), wake 5, bias_start 5, the model bench 6 (one for the secondary_load fault), and s11, ifloop, noise and lo_match 5 each, ifbw 15.
 
 Records made outside CI, each named in its file. All but runs/conv_timestep.md, runs/start_lo.md and runs/reference_range.md were made before the power-down circuits, the CB retrim and the drawn bias, with bias as a schematic, and were not run again:
 
@@ -111,7 +111,7 @@ The phase order matters to the receiver that follows. With if_q inverted, the im
 | lo_transformer | ip/lo_transformer.sp | model: 2:3 center-tapped transformer, k = 0.75, Q = 12, tuned and loaded |
 | wasiq_core (model) | model/wasiq_core.va, model/characterise.py | Verilog-A model of one mixer core, characterised on the drawn core at each corner |
 
-The benches are plain ngspice decks in benches/. conv, s11, ifbw, ifloop and noise carry the locked rows, and the model bench (model/bench.py, a command that signoff runs at every corner) carries the two model rows and the project's model row at tt. bias_start carries the locked row bias_vce (in signoff/bias.toml) and the project's rows on start-up voltages, power-down current and extra power: it ramps the supply in 2 and 20 ns, toggles en both ways and removes the reference with en high, with the LO off. wake carries the wake-up row: it lets en rise at -4 dBm LO and tracks each channel's gain over sliding 25 ns windows. conv also carries the project's row on the reference current at the pin. balun, coupler and lo_match are small AC checks of the passive models, and lo_match carries the project's own row on the transformer primary's reflection (at most 0.15). lo_law drives each quad from its own fixed source through its transformer and prints each channel's gain and IF phase, for the records in runs/. The Python measurements that run after each deck are in measure/, with their tests in tests/.
+The benches are plain ngspice decks in benches/. conv, s11, ifbw, ifloop and noise carry the locked rows, and the model bench (model/bench.py, a command that signoff runs at every corner) carries the two model rows and the project's model row at tt. bias_start runs only in signoff/bias.toml, where it carries the locked row bias_vce and the project's rows on start-up voltages, power-down current and extra power: it ramps the supply in 2 and 20 ns, toggles en both ways and removes the reference with en high, with the LO off. wake carries the wake-up row: it lets en rise at -4 dBm LO and tracks each channel's gain over sliding 25 ns windows. conv also carries the project's row on the reference current at the pin. balun, coupler and lo_match are small AC checks of the passive models, and lo_match carries the project's own row on the transformer primary's reflection (at most 0.15). lo_law drives each quad from its own fixed source through its transformer and prints each channel's gain and IF phase, for the records in runs/. The Python measurements that run after each deck are in measure/, with their tests in tests/.
 
 The layout puts the CB units of both cores in one two-column array on the axis, each row holding an I and a Q unit and alternating sides, so both channels share the array's centroid. Each quad sits just beside the array with its emitter row facing its channel's emitter buses, because the capacitance on those nodes turns LO amplitude into IF phase (runs/lo_law.md); they extract at about 12.5 fF each. The PMOS mirror is one interdigitated device with dummy fingers, and Rf has dummy stripes. The Q core is drawn as the mirror image of the I core about the axis, but in the shared CB array the Q units are the I units flipped upside down, not mirrored, so that the collector taps of a row never cross. Each core's power-down switches sit beside its mirror. Every port is labelled on metal in the top cell.
 
@@ -126,9 +126,9 @@ Two commands cover the work:
     make sim      # every bench at the typical corner, with the rows it meets or misses
     make check    # build, pytest, signoff run on every configuration in signoff/, pending list
 
-`make layout` draws iq_core and bias into build/gds/ and `make model` compiles the model with OpenVAF into build/model/wasiq_core.osdi (the build does both first). `make crossings`, `make records`, `make lo-sweep`, `make ism-band`, `make linearity`, `make blockers`, `make fault-model`, `make start-lo` and `make reference-range` remake the records in runs/ (each takes 5 minutes to an hour and runs outside CI), `make passives` runs the AC checks of the passive models at typical, and `make plots` redraws the plots (it needs matplotlib, which CI does not install). `python3 doc/plots/layout_png.py --cell iq_core` (or `--cell bias`) redraws the picture of a layout with KLayout.
+`make layout` draws iq_core and bias into build/gds/, `make extracted` writes Magic's netlist of each into build/extracted/ with a copy whose parallel MOS fingers are merged by layout/merge_fingers.py, and `make model` compiles the model with OpenVAF into build/model/wasiq_core.osdi (the build does all three first). The sign-off simulates Magic's split netlists, not the merged ones (What has not been done). `make crossings`, `make records`, `make lo-sweep`, `make ism-band`, `make linearity`, `make blockers`, `make fault-model`, `make start-lo`, `make reference-range` and `make extraction-merge` remake the records in runs/ (each takes 5 minutes to an hour and runs outside CI), `make passives` runs the AC checks of the passive models at typical, and `make plots` redraws the plots (it needs matplotlib, which CI does not install). `python3 doc/plots/layout_png.py --cell iq_core` (or `--cell bias`) redraws the picture of a layout with KLayout.
 
-`signoff` is a required tool. It runs the benches at every corner of the locked limits, with mismatch samples where a row asks for them, and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make check` prints. CI runs `.ci/run`, which installs pytest and numpy, checks that signoff, ngspice, make, klayout and openvaf are there, and then calls `make check`.
+`signoff` is a required tool. It runs the benches at every corner of the locked limits, with mismatch samples where a row asks for them, and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make check` prints. CI runs `.ci/run`, which installs pytest and numpy, checks that signoff, ngspice, make, klayout and openvaf are there, and then calls `make check`, which runs the three configurations side by side and prints each one's report when all have ended. `.ci/run` ends by printing its wall time and the CPU time of everything it ran.
 
 `make build` draws both cells and checks that benches/hbt_nodes.inc, the save list of every HBT's collector and emitter that the conv bench writes, is current. It is generated by `python3 -m measure.hbt_nodes` from the netlists, and names each node of the drawn core both as in the schematic and as in its extracted netlist.
 
@@ -138,7 +138,7 @@ Two commands cover the work:
 - The balun, the coupled line and the transformers are not drawn; they are models. Their release also holds the design review's V3, V6, S4 and S5, which stand in signoff/pending.
 - The records made before this release (crossings, 30-sample mismatch, LO law, LO sweep, ISM band, linearity and blockers) ran with bias as a schematic and before the power-down circuits and the CB retrim; they were not run again.
 - Mismatch was not run at the crossings of the ranges, only at tt and ss_hot, and the start-up bench was not run under mismatch.
-- CI takes about 70 minutes (4186 s on commit 5b36c7b), far over its 30 minute aim. Drawing bias doubled the MOS instances of every transistor run; KLU halved the solve time but its operating point failed at mismatch samples and corners, so every bench is back on the default solver (Design failures, "Simulation time of the drawn bias" and "Operating point at mismatch samples"). The 110 conv runs, 80 of them mismatch samples, take most of it.
+- CI is over its CPU budget of 180 CPU-minutes: 2569 s of wall time and 18008 CPU seconds (300 CPU-minutes) on 8 cores in the CI run on commit 1a390f7, so a submission from a 2-core machine would take about 150, past the 120 minutes in which a CI run must end minutes. bias_start now runs once and the configurations run side by side. Merged MOS fingers brought a whole sign-off to 152 CPU-minutes, but half the mismatch samples at ss_hot then failed their operating point and no solver setting tried mended them all, so the sign-off stays on Magic's split netlists (runs/extraction_merge.md, Design failures, "Merged netlists that failed the operating point at ss_hot"). The wake and model benches' time steps were not chosen again by a convergence run.
 - The model has no even-order term, no common mode at the LO pins, no noise and no power-down state, so blockers (IIP2), the quads' common-mode stability, the noise figure, start-up and wake-up come from the transistors only.
 - Each core's enable inverter is slow against its load during a 2 ns supply ramp; bias now holds en_core lower through the ramp, and the quads read 1.44 V at ff_hot at the end of a 2 ns ramp, 60 mV under the limit. Widening the cores' inverter PMOS, which alone gave 1.25 V in one run, waits for the next drawing of iq_core.
 
