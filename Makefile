@@ -100,7 +100,6 @@ extraction-merge: build
 	$(SIGNOFF) sim signoff/bias.toml bias_start --corner ff_hot --samples 0 --out build/extraction_merge/bias_start
 	$(PYTHON) -m runs.extraction_merge > runs/extraction_merge.md.new && mv runs/extraction_merge.md.new runs/extraction_merge.md
 
-
 pending:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
