@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/wasiq.toml $(filter-out signoff/wasiq.toml %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := conv s11 ifbw ifloop noise wake
 
-.PHONY: all build test sim passives plots layout extracted model crossings records lo-sweep ism-band linearity blockers fault-model reference-range start-lo extraction-merge check pending clean
+.PHONY: all build test sim passives plots layout extracted model crossings records lo-sweep ism-band linearity blockers fault-model reference-range start-lo wake-timestep model-timestep extraction-merge check pending clean
 
 all: build
 
@@ -18,12 +18,13 @@ layout:
 	flock /tmp/wasiq-klayout.lock env KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/iq_core.py
 	flock /tmp/wasiq-klayout.lock env KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias.py
 
-# Magic's netlist of each drawn cell, and the same with its parallel MOS fingers merged
-# (runs/extraction_merge.md: the merged netlists are not signed off on)
+# Magic's netlist of each drawn cell, and the same with its parallel MOS fingers merged and a
+# starting guess at each HBT's thermal node, which every configuration signs off on. The merged
+# netlist is left out (merged set empty) while signoff extract writes Magic's.
 DRAWN := iq_core bias
 extracted: layout
 	rm -f $(foreach cell,$(DRAWN),build/extracted/$(cell).spice build/extracted/$(cell).merged.spice)
-	$(SIGNOFF) extract signoff/wasiq.toml $(DRAWN)
+	$(SIGNOFF) extract -D merged= signoff/wasiq.toml $(DRAWN)
 	@for cell in $(DRAWN); do \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
@@ -91,6 +92,15 @@ reference-range: build
 
 start-lo: build
 	$(PYTHON) runs/start_lo.py > runs/start_lo.md.new && mv runs/start_lo.md.new runs/start_lo.md
+
+# time steps of the wake and model benches, each chosen by a convergence run (each about 20 minutes)
+wake-timestep: build
+	$(SIGNOFF) sim signoff/wasiq.toml wake --corner tt,ss_hot,ff_cold --samples 0
+	$(PYTHON) -m runs.wake_timestep > runs/wake_timestep.md.new && mv runs/wake_timestep.md.new runs/wake_timestep.md
+
+model-timestep: build
+	$(SIGNOFF) sim signoff/wasiq.toml model --corner tt,ss_hot --samples 0
+	$(PYTHON) -m runs.model_timestep > runs/model_timestep.md.new && mv runs/model_timestep.md.new runs/model_timestep.md
 
 # split against merged MOS fingers (about 30 minutes)
 extraction-merge: build

@@ -19,11 +19,19 @@ wasiq conversion gain, I/Q balance, device voltages and power
 
 * supply, enable and reference
 * The reference is drawn from vdd, so the supply current already counts it.
-* Its source current is trimmed below for exactly 100 uA at the pin.
 vsupply vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 1k
-iref_source vdd iref_out dc 100u
+* The source's current is 100 uA plus what its own 200 kohm takes at the
+* operating point, so the pin takes exactly 100 uA there. The hold, 1 Gohm
+* into 1 mF (1e6 s), keeps that current fixed through the transient and AC
+* runs, where the source is a fixed current beside its 200 kohm, as one
+* trimmed at the operating point is. This needs one operating point: a trim
+* by repeated operating points failed at the second or third of them at some
+* corners and mismatch samples.
+biref_source vdd iref_out i = 100u + v(iref_hold)/200k
+rref_hold iref_out iref_hold 1g
+cref_hold iref_hold 0 1m
 rref_source iref_out 0 200k
 vref_pin iref_out iref 0
 
@@ -45,7 +53,11 @@ rload_q if_q 0 5k
 
 * gmin of 0.1 nS, against the default 1 pS, lets the operating point
 * converge at every corner and mismatch sample; it adds at most a few nA.
-.options method=gear reltol=1e-4 gmin=1e-10
+* KLU takes the transient through the same time points to the same figures
+* as the default sparse solver, in about 60 percent of its CPU time
+* (Design failures, "Simulation time of the drawn bias"); its operating
+* point holds here since each HBT's thermal node has its starting guess.
+.options method=gear reltol=1e-4 gmin=1e-10 klu
 * The operating point starts from the running state: the start-up timer's
 * node is otherwise left to the solver, which can fail to find it. The
 * replica, cascode and center-tap guesses, near their running levels, keep
@@ -63,11 +75,6 @@ rload_q if_q 0 5k
 
 .control
 set filetype=binary
-repeat 2
-  op
-  let iref_trim = @iref_source[dc] + 100u - i(vref_pin)
-  alter @iref_source[dc] = $&iref_trim
-end
 run
 write conv.raw
 .endc

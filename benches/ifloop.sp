@@ -6,11 +6,20 @@ wasiq IF path peaking up to 20 GHz with the quad held switched
 
 .param lo_offset=0.4
 
-* supply, enable and reference, trimmed below for exactly 100 uA at the pin
+* supply, enable and reference, set for exactly 100 uA at the pin
 vsupply vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 1k
-iref_source vdd iref_out dc 100u
+* The source's current is 100 uA plus what its own 200 kohm takes at the
+* operating point, so the pin takes exactly 100 uA there. The hold, 1 Gohm
+* into 1 mF (1e6 s), keeps that current fixed through the transient and AC
+* runs, where the source is a fixed current beside its 200 kohm, as one
+* trimmed at the operating point is. This needs one operating point: a trim
+* by repeated operating points failed at the second or third of them at some
+* corners and mismatch samples.
+biref_source vdd iref_out i = 100u + v(iref_hold)/200k
+rref_hold iref_out iref_hold 1g
+cref_hold iref_hold 0 1m
 rref_source iref_out 0 200k
 vref_pin iref_out iref 0
 
@@ -58,11 +67,6 @@ rload_q if_q 0 5k
 
 .control
 set filetype=binary
-repeat 2
-  op
-  let iref_trim = @iref_source[dc] + 100u - i(vref_pin)
-  alter @iref_source[dc] = $&iref_trim
-end
 op
 write ifloop_op.raw
 ac dec 40 1meg 20g

@@ -18,12 +18,21 @@ wasiq wake-up: conversion gain after the enable's rising edge
 
 * supply, enable and reference
 * The macro sits in power-down until en rises at 10 ns with a 1 ns edge. The
-* reference is drawn from vdd and trimmed below for exactly 100 uA at the
-* pin, at the operating point that the sources' DC values give.
+* reference is drawn from vdd and set for exactly 100 uA at the pin at the
+* operating point that the sources' DC values give.
 vsupply vdd 0 {vdd}
 ven en_drive 0 dc {vdd} pwl(0 0 10n 0 11n {vdd})
 ren en_drive en 1k
-iref_source vdd iref_out dc 100u
+* The source's current is 100 uA plus what its own 200 kohm takes at the
+* operating point, so the pin takes exactly 100 uA there. The hold, 1 Gohm
+* into 1 mF (1e6 s), keeps that current fixed through the transient and AC
+* runs, where the source is a fixed current beside its 200 kohm, as one
+* trimmed at the operating point is. This needs one operating point: a trim
+* by repeated operating points failed at the second or third of them at some
+* corners and mismatch samples.
+biref_source vdd iref_out i = 100u + v(iref_hold)/200k
+rref_hold iref_out iref_hold 1g
+cref_hold iref_hold 0 1m
 rref_source iref_out 0 200k
 vref_pin iref_out iref 0
 
@@ -45,26 +54,24 @@ rload_q if_q 0 5k
 
 * gmin of 0.1 nS, against the default 1 pS, lets the operating point
 * converge at every corner and mismatch sample; it adds at most a few nA.
-.options method=gear reltol=1e-4 gmin=1e-10
+* reltol of 1e-3 here, against 1e-4 in the other benches, lets the solver
+* take longer steps: the wake-up time stays within 2 ns of a 3 ps run at
+* 1e-4 at tt, ss_hot and ff_cold (runs/wake_timestep.md), in about 40
+* percent of its CPU time. The final gains then read 0.2 to 0.4 dB low;
+* this bench judges only the time to come within 0.5 dB of them.
+.options method=gear reltol=1e-3 gmin=1e-10
 * The operating point starts from the running state: the start-up timer's
 * node is otherwise left to the solver, which can fail to find it. The
 * replica, cascode and center-tap guesses, near their running levels, keep
 * gmin stepping off paths on which it failed at some corners and samples.
 .nodeset v(xdut.xbias.tmr)={vdd} v(xdut.en_core)={vdd} v(xdut.xbias.holdb)=0
 .nodeset v(xdut.xbias.replica)={0.64*vdd} v(xdut.xbias.cas)={0.68*vdd} v(xdut.vlo_i)={0.57*vdd} v(xdut.vlo_q)={0.57*vdd}
-* A 6 ps step holds each gain within 0.02 dB of a 3 ps step, far inside the 0.5 dB
-* that the wake-up time is judged against.
-.tran 6p 240n 0 6p
+.tran 10p 240n 0 10p
 
 .save v(rf_open) v(en) v(xdut.en_core) v(if_i) v(if_q) i(vref_pin)
 
 .control
 set filetype=binary
-repeat 2
-  op
-  let iref_trim = @iref_source[dc] + 100u - i(vref_pin)
-  alter @iref_source[dc] = $&iref_trim
-end
 run
 write wake.raw
 .endc

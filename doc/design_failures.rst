@@ -342,9 +342,24 @@ first point and left a guess that failed the analyses after it; sweeping
 outward from zero mended that, but the change was withdrawn with the merged
 netlists.
 
-The sign-off stays on Magic's split netlists, on which every operating
-point of CI converges, and the CPU budget is not met
-(runs/extraction_merge.md).
+The cause was the kit's HBT self-heating. Every failing log begins with
+ngspice's "The temperature limiting function received NaN": from the
+solver's default guess a Newton step sends an HBT's thermal node, which
+carries its temperature rise, to NaN, and the NaN then spoils gmin
+stepping, source stepping and the transient start alike. The same sample
+at ss_hot converged in one second with selft=0 on every HBT (not a fix: it
+drops a physical effect from the sign-off), and in four seconds with a
+nodeset of zero rise on each HBT's thermal node, self-heating on. Which
+samples failed followed the draws of the HBT areas (10 percent sigma in the
+kit): with the MOS draws removed, sample 2 still failed, and with the HBT
+or the resistor draws removed it converged. Merging moves every later draw,
+so other samples met the NaN.
+
+layout/merge_fingers.py now writes that nodeset, one per HBT, inside each
+subcircuit of the merged netlist, and every configuration signs off on the
+merged netlists. With it all ten mismatch samples at ss_hot converged at
+-7 dBm, and an operating-point deck converged at all fifty samples of the
+five corners.
 
 KLayout runs that raced
 -----------------------
@@ -358,3 +373,23 @@ file while another read it. A failed fault build is no catch, so the
 converter's sign-off failed although every row was met. The layout target
 now runs each KLayout under flock on one lock file in /tmp, so the drawings
 of every copy run one at a time.
+
+Repeated operating points of the reference trim
+-----------------------------------------------
+
+With the thermal guesses in, the first `make check` on merged netlists
+failed the IF bandwidth and noise runs at ff_cold: the trim's first two
+operating points converged, and the third, with the source moved by a few
+nA, failed (NaN again, then every fallback). Each operating point starts
+again from the guesses, and whether Newton's path reaches the solution
+changes with such small moves. The benches now need one operating point:
+the reference source gives 100 uA plus what its own 200 kohm takes at the
+operating point, through a hold of 1 Gohm into 1 mF that keeps that current
+fixed in the transient and AC runs, so the source is still a fixed current
+beside its 200 kohm. The failing ff_cold runs then converged, as did the
+operating point at all fifty mismatch samples of the five corners. KLU
+still failed one of the fifty (ff_cold, sample 3), so only the conv bench,
+whose mismatch runs are at tt and ss_hot, where KLU converged at every
+sample, uses it. The start-up bench keeps its trim by reset, whose repeated
+operating points have not failed.
+

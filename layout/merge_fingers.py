@@ -1,4 +1,5 @@
-"""Merge the parallel MOS fingers of a Magic-extracted netlist into one device each."""
+"""Merge the parallel MOS fingers of a Magic-extracted netlist into one device each, and give each HBT's
+thermal node its starting guess."""
 
 import argparse
 import os
@@ -6,10 +7,17 @@ import re
 import sys
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+HBT_MODELS = ("npn13g2",)
 SUMMED = ("w", "as", "ad", "ps", "pd", "ng")
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
           "a": 1e-18}
 HEADER = "* merged by layout/merge_fingers.py from {source}: parallel MOS fingers as one device"
+# The kit's npn13G2 heats itself (selft=1): its thermal node t carries the temperature rise. From the
+# solver's default guess a Newton step can send that node to NaN ("The temperature limiting function
+# received NaN"), and then every later step of the operating point fails. A guess of zero rise holds it
+# during the first iterations only; the solution is the same, with self-heating on. Without it, 5 of
+# 10 mismatch samples at ss_hot failed the operating point (runs/extraction_merge.md).
+THERMAL_NOTE = "* starting guess of zero temperature rise at each HBT's thermal node (layout/merge_fingers.py)"
 
 
 class MergeError(Exception):
@@ -45,10 +53,11 @@ def mos_fields(line, where):
 
 
 def merge_lines(lines, source="netlist"):
-    """The netlist's lines with each group of parallel MOS fingers written as one device."""
+    """The netlist's lines with each group of parallel MOS fingers written as one device, and a nodeset of
+    zero temperature rise for each HBT before its subcircuit's .ends."""
     if any(line.lstrip().startswith("+") for line in lines):
         raise MergeError(f"{source}: continuation lines are not expected in Magic's netlist")
-    output, groups, order = [], {}, []
+    output, groups, order, hbts = [], {}, [], []
     depth, subcircuits = 0, 0
     for number_, line in enumerate(lines, 1):
         where = f"{source}:{number_}"
@@ -65,9 +74,15 @@ def merge_lines(lines, source="netlist"):
                 raise MergeError(f"{where}: .ends without .subckt")
             for key in order:
                 output.extend(merged_device(groups[key]))
-            groups, order, depth = {}, [], 0
+            if hbts:
+                output.append(THERMAL_NOTE)
+                output.extend(".nodeset " + " ".join(f"v({name}.t)=0" for name in hbts[index:index + 8])
+                              for index in range(0, len(hbts), 8))
+            groups, order, depth, hbts = {}, [], 0, []
             output.append(line)
             continue
+        if depth and keyword.startswith("x") and len(words) > 5 and words[5].lower() in HBT_MODELS:
+            hbts.append(words[0])
         if depth and keyword.startswith("x") and any(model in (word.lower() for word in words) for model in MOS_MODELS):
             name, drain, gate, source_, bulk, model, values = mos_fields(line, where)
             if model.lower() not in MOS_MODELS:

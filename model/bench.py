@@ -17,7 +17,8 @@ LO_SKEW_DB = 3
 # 34 to 50 dB under the tones, clear of the simulator's noise and of compression
 TWO_TONE_BELOW_DB = (25, 17)
 TWO_TONE_STOP = 130e-9
-TWO_TONE_STEP = "3p"
+# chosen with the characterisation's switching step (model/characterise.py, runs/model_timestep.md)
+TWO_TONE_STEP = "6p"
 TONE_SPACING = 10e6
 
 

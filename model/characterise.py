@@ -42,7 +42,9 @@ RF_AMPLITUDE = 5e-3
 # at the operating point of the 700 mV run, which then fails to converge.
 LO_RAMP = 2e-9
 SWITCHING_STOP = 35e-9
-SWITCHING_STEP = "3p"
+# With the switching and two-tone runs at 6 ps, the bench's gain error stays within 0.03 dB and its
+# IIP3 within 0.2 dB of 2 ps runs at tt and ss_hot (runs/model_timestep.md).
+SWITCHING_STEP = "6p"
 WINDOW = (10e-9, 35e-9)
 SPURS = tuple(harmonic * LO_FREQUENCY + offset * IF_FREQUENCY for harmonic in (1, 2, 3) for offset in (-1, 0, 1))
 
@@ -62,7 +64,11 @@ SUPPLY = """
 vsupply vdd 0 {vdd}
 vsupply_core vdd_core 0 {vdd}
 ven en 0 {vdd}
-iref_source vdd iref_out dc 100u
+* reference as in the benches: exactly 100 uA at the pin at the operating point, then held
+* through the transient and AC runs; in the DC sweeps it holds the pin at 100 uA at each point
+biref_source vdd iref_out i = 100u + v(iref_hold)/200k
+rref_hold iref_out iref_hold 1g
+cref_hold iref_hold 0 1m
 rref_source iref_out 0 200k
 vref_pin iref_out iref 0
 xbias iref en vb vlo_i vlo_q en_core vdd 0 bias
@@ -85,13 +91,6 @@ rload_q if_q 0 5k
 .nodeset v(xbias.replica)={0.64*vdd} v(xbias.cas)={0.68*vdd} v(vlo_i)={0.57*vdd} v(vlo_q)={0.57*vdd}
 """
 
-# exactly 100 uA at the reference pin, as in the benches
-TRIM_REFERENCE = """repeat 2
-  op
-  let iref_trim = @iref_source[dc] + 100u - i(vref_pin)
-  alter @iref_source[dc] = $&iref_trim
-end"""
-
 HELD = SUPPLY + f"""
 vdrive drive 0 dc 0 ac 1
 iprobe_i 0 if_i dc 0
@@ -110,7 +109,6 @@ rhold_qn hold_qn lo_qn 50
 .save v(if_i) v(if_q) i(vsense_p) i(vsense_n) i(vref_pin)
 .control
 set filetype=binary
-{TRIM_REFERENCE}
 dc vdrive {-SWEEP} {SWEEP} {SWEEP_STEP}
 write held_dc.raw
 ac dec 20 1meg 5g
@@ -138,7 +136,6 @@ def switching_deck(amplitude):
         ".save " + " ".join(saves),
         ".control",
         "set filetype=binary",
-        TRIM_REFERENCE,
         "run",
         "write switching.raw",
         ".endc",

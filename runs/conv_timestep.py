@@ -8,6 +8,7 @@ import pathlib
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+from measure import conv
 from runs import timestep
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -18,7 +19,8 @@ LEVELS = ["-7", "-4", "1"]
 
 
 def rerun(source, name, step, spiceinit):
-    return timestep.rerun(source, ROOT / "build/timestep" / f"{name}_{step}", f".tran 1p 55n 0 {step}", "conv", spiceinit)
+    stop = f"{conv.WINDOW[1] * 1e9:g}n"
+    return timestep.rerun(source, ROOT / "build/timestep" / f"{name}_{step}", f".tran 1p {stop} 0 {step}", "conv", spiceinit)
 
 
 def main():

@@ -1,8 +1,9 @@
 """Split against merged MOS fingers: each case rerun on Magic's netlist and on the merged one.
 
 The decks come from signoff sim runs; `make extraction-merge` makes them first. Each case is copied
-twice, its drawn cells replaced by build/extracted/CELL.spice or CELL.merged.spice, and run by
-ngspice alone, which reports its own CPU time.
+twice, its drawn cells replaced by build/extracted/CELL.spice or CELL.merged.spice (which also holds
+the starting guess at each HBT's thermal node), and run by ngspice alone, which reports its own CPU
+time.
 """
 
 import pathlib
@@ -66,7 +67,10 @@ def main():
     print(f"Made by `make extraction-merge` (runs/extraction_merge.py) on {commit()}. Each deck was written by "
           "`signoff sim` and run by ngspice twice, once with the drawn cells as Magic extracts them and once with "
           "their parallel MOS fingers merged by layout/merge_fingers.py. Every run of the record ran at the same time, "
-          "one ngspice a core on an otherwise idle machine; CPU is ngspice's own user and system time.\n")
+          "one ngspice a core on an otherwise idle machine; CPU is ngspice's own user and system time. The merged "
+          "netlists also hold the starting guess of zero temperature rise at each HBT's thermal node that "
+          "layout/merge_fingers.py writes; Magic's split netlists do not. The benches' own settings apply to both, "
+          "KLU in the conv bench among them.\n")
     print("| bench | corner | figure | split | merged | change | within |")
     print("|---|---|---|---|---|---|---|")
     failed = []

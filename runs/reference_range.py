@@ -3,7 +3,7 @@
 Usage: python3 runs/reference_range.py > runs/reference_range.md
 
 Each level runs in a copy of the project under build/records/reference_LEVEL/, in which the benches
-and the model's characterisation trim the source for LEVEL uA at the pin instead of 100 uA. The copy's
+and the model's characterisation set the source for LEVEL uA at the pin instead of 100 uA. The copy's
 configuration drops the row on the trim itself and its faults, and `signoff sim` runs every bench that a
 row uses at the five corners, the model bench included, without mismatch samples.
 """
@@ -17,9 +17,10 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LEVELS = (90, 110)
-TRIM = "+ 100u - i(vref_pin)"
+# the start-up bench trims its source by repeated operating points; the others set it at one
+TRIMS = ("+ 100u - i(vref_pin)", "i = 100u + v(iref_hold)/200k")
 TRIMMED = sorted(ROOT.glob("benches/*.sp")) + [ROOT / "model/characterise.py"]
-BUILT = ("build/gds", "build/model")
+BUILT = ("build/gds", "build/extracted", "build/model")
 BENCHES = ("conv", "s11", "ifbw", "ifloop", "noise", "model", "bias_start", "wake", "lo_match")
 
 
@@ -38,8 +39,9 @@ def project_copy(level):
     for path in TRIMMED:
         target = copy / path.relative_to(ROOT)
         text = target.read_text()
-        if TRIM in text:
-            target.write_text(text.replace(TRIM, f"+ {level}u - i(vref_pin)"))
+        for trim in TRIMS:
+            text = text.replace(trim, trim.replace("100u", f"{level}u"))
+        target.write_text(text)
     config = copy / "signoff/wasiq.toml"
     parts = re.split(r"(?m)^(?=\[)", config.read_text())
     kept = [part for part in parts

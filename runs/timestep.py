@@ -10,10 +10,11 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
-def rerun(source, folder, tran, bench, spiceinit, cells=None):
+def rerun(source, folder, tran, bench, spiceinit, cells=None, options=None):
     """Copy the run in source to folder and run it again; (figures, CPU seconds).
 
-    tran replaces the deck's .tran line unless it is None, and cells replaces its cell netlist.
+    tran replaces the deck's .tran line unless it is None, options its own .options line (not the
+    corner header's .option line) unless it is None, and cells replaces its cell netlist.
     """
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -24,6 +25,10 @@ def rerun(source, folder, tran, bench, spiceinit, cells=None):
         deck, count = re.subn(r"^\.tran .*$", tran, deck, flags=re.M)
     if count != 1:
         raise RuntimeError("no single .tran line in the generated deck")
+    if options is not None:
+        deck, count = re.subn(r"^\.options .*$", options, deck, flags=re.M)
+        if count != 1:
+            raise RuntimeError("no single .options line in the generated deck")
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

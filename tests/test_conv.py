@@ -77,9 +77,10 @@ def test_other_figures(tmp_path):
 
 def test_if_level_and_ripple(tmp_path):
     figures = conv.measure(conv_folder(tmp_path))
-    # the ramp 1.1 V + 2e6 V/s averages to 1.185 V over 30 to 55 ns; I sits 0.2 V higher
-    assert figures["if_dc_i_v"] == pytest.approx(1.385, abs=1e-4)
-    assert figures["if_dc_q_v"] == pytest.approx(1.185, abs=1e-4)
+    # the ramp 1.1 V + 2e6 V/s averages to its value at the window's middle; I sits 0.2 V higher
+    middle = 1.1 + 2e6 * sum(conv.WINDOW) / 2
+    assert figures["if_dc_i_v"] == pytest.approx(middle + 0.2, abs=1e-4)
+    assert figures["if_dc_q_v"] == pytest.approx(middle, abs=1e-4)
     assert figures["if_ripple_mv"] == pytest.approx(3.0, rel=5e-3)
 
 

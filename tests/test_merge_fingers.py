@@ -77,6 +77,28 @@ def test_every_other_device_survives_unchanged(tmp_path):
         assert lines.count(line) == source.count(line)
 
 
+def test_each_hbt_gets_a_thermal_guess_in_its_own_subcircuit(tmp_path):
+    lines, _ = merged_devices(os.path.join(CASES, "fingers.spice"), tmp_path)
+    pair = lines[:lines.index(".ends pair")]
+    other = lines[lines.index(".subckt other a b gnd"):]
+    assert [line for line in pair if line.startswith(".nodeset")] == [".nodeset v(X9.t)=0"]
+    # the guess comes after the devices, before the subcircuit ends
+    assert pair[-1] == ".nodeset v(X9.t)=0"
+    assert not any(line.startswith(".nodeset") for line in other)
+
+
+def test_drawn_core_has_a_thermal_guess_for_every_hbt(tmp_path):
+    source = os.path.join(ROOT, "build", "extracted", "iq_core.spice")
+    if not os.path.isfile(source):
+        pytest.fail(f"{source} is missing: run make build first")
+    target = tmp_path / "merged.spice"
+    merge_fingers.merge_file(source, str(target))
+    hbts = [line.split()[0] for line in open(source) if line.split()[5:6] == ["npn13g2"]]
+    guessed = [word[2:-len(".t)=0")] for line in target.read_text().splitlines() if line.startswith(".nodeset")
+               for word in line.split()[1:]]
+    assert hbts and sorted(guessed) == sorted(hbts)
+
+
 def test_widths_are_unchanged(tmp_path):
     source = open(os.path.join(CASES, "fingers.spice")).read().splitlines()
     lines, _ = merged_devices(os.path.join(CASES, "fingers.spice"), tmp_path)

@@ -77,7 +77,7 @@ def test_conv_body_two_tone_and_band():
     assert ".param prf=-22.5" in body
     assert "vrf rf_open rf_second dc 0 sin(0 {rf_amplitude} 5.725e+09)" in body
     assert "vrf_second rf_second 0 dc 0 sin(0 {rf_amplitude} 5.735e+09)" in body
-    assert ".tran 3p 1.3e-07 0 3p" in body
+    assert f".tran {bench.TWO_TONE_STEP} 1.3e-07 0 {bench.TWO_TONE_STEP}" in body
     assert "2*pi*5.685e+09*time" in body
 
 
