@@ -71,7 +71,13 @@ three kinds of netlist, and each figure names the view it comes from.
      - Models with inductor Q of 12 and cap_cmim capacitors, not drawn
 
 A figure called extracted comes from the drawn iq_core and bias with the
-passives as models. Records made before bias was drawn name their commit
+passives as models. Since commit 99346b1 the sign-off simulates each drawn
+cell from Magic's extracted netlist with its parallel MOS fingers merged
+into one device each and a starting guess of zero temperature rise at each
+HBT's thermal node (layout/merge_fingers.py); against Magic's split netlist
+this moves the conv gains by at most 0.0014 dB, the phase error by at most
+0.004 degree, the largest HBT voltage by at most 2.5 mV and the wake-up by
+0 ns (runs/extraction_merge.md). Records made before bias was drawn name their commit
 and ran bias as a schematic. A figure called schematic comes from the
 circuit before it was drawn, with estimated wire loads. The third view is the
 Verilog-A model of the mixer core, characterised at each corner on the

@@ -9,7 +9,7 @@ at a time, each with the bench's own threads.
 """
 
 import concurrent.futures
-import contextlib
+import functools
 import os
 import pathlib
 import shutil
@@ -37,7 +37,8 @@ def run_one(corner, switching_step, two_tone_step, header, netlist, temperature,
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     # the characterisation's report goes to the run's folder, not into the record
-    with open(folder / "characterise.log", "w") as log, contextlib.redirect_stdout(log):
+    with open(folder / "characterise.log", "w") as log:
+        characterise.characterise = functools.partial(characterise.characterise, log=log)
         figures = bench.run({"folder": str(folder), "header": header, "netlist": netlist, "temp": temperature})
     cpu = {}
     # each ngspice run logs its CPU seconds in the folder it ran in

@@ -66,6 +66,9 @@ Records made outside CI, each named in its file. All but runs/conv_timestep.md, 
 - runs/reference_range.md (`make reference-range`): every row with the reference trimmed to 90 and 110 uA at the pin, at the five corners, without mismatch samples. Every row it measured is met at both levels (gain 10.57 dB worst at 90 uA, wake-up 157 ns, start-up 1.44 V). It ran beside the last CI run at the lowest priority, and 8 to 9 of the 30 conv runs at each level timed out, so the I/Q gain difference, the running HBT voltages and the LO common mode were not measured away from 100 uA; at 90 uA the s11 run and the model bench at ss_hot did not finish either.
 - runs/start_lo.md (`make start-lo`): the supply ramps and enable edges of bias_start with the LO on at +1 dBm: 1.36 V worst, at ff_hot at the end of the 2 ns ramp, on commit 402a47a before en_core's NMOS in bias went from 4 um back to 1 um (not run again).
 - runs/conv_timestep.md: the conv time step at tt and ss_hot, which chose 4 ps.
+- runs/wake_timestep.md (`make wake-timestep`): the wake bench's step, reltol and solver at tt, ss_hot and ff_cold, which chose 10 ps at reltol 1e-3 with the default solver: the wake-up time is unchanged against 3 ps at 1e-4, in about 40 percent of the CPU time.
+- runs/model_timestep.md (`make model-timestep`): the step of the model bench's switching and two-tone runs at tt and ss_hot, which chose 6 ps.
+- runs/extraction_merge.md (`make extraction-merge`): Magic's split netlists against the merged ones that the sign-off simulates, conv at tt and ss_hot, wake at ss_hot and bias_start at ff_hot: every compared figure within its tolerance, in 42 to 57 percent of the CPU time.
 - runs/crossings.md: every row that holds at every corner, at six crossings of the ranges (slow and cold at 2.7 V, fast and hot at 2.3 V, typical hot at 2.7 V, and res and cap moved apart at 105 C). No binding row is missed there; the worst are 0.66 dB of I/Q gain difference (ss, res bcs, cap wcs) and 1.60 degrees of phase error (ss, res wcs, cap bcs).
 - runs/mismatch_30_tt.md and runs/mismatch_30_ss_hot.md: 30 samples at -7 dBm with the loss on the I port. The I/Q gain sigma is 0.10 dB at tt and 0.11 dB at ss_hot, with worst samples of 0.52 and 0.77 dB.
 - runs/lo_law.md: each channel's gain and IF phase against its own LO amplitude at ss_hot and ss_cold, before and after the repair, and the one-variable runs that found its cause.
@@ -126,7 +129,7 @@ Two commands cover the work:
     make sim      # every bench at the typical corner, with the rows it meets or misses
     make check    # build, pytest, signoff run on every configuration in signoff/, pending list
 
-`make layout` draws iq_core and bias into build/gds/, `make extracted` writes Magic's netlist of each into build/extracted/ with a copy whose parallel MOS fingers are merged by layout/merge_fingers.py, and `make model` compiles the model with OpenVAF into build/model/wasiq_core.osdi (the build does all three first). The sign-off simulates Magic's split netlists, not the merged ones (What has not been done). `make crossings`, `make records`, `make lo-sweep`, `make ism-band`, `make linearity`, `make blockers`, `make fault-model`, `make start-lo`, `make reference-range` and `make extraction-merge` remake the records in runs/ (each takes 5 minutes to an hour and runs outside CI), `make passives` runs the AC checks of the passive models at typical, and `make plots` redraws the plots (it needs matplotlib, which CI does not install). `python3 doc/plots/layout_png.py --cell iq_core` (or `--cell bias`) redraws the picture of a layout with KLayout.
+`make layout` draws iq_core and bias into build/gds/, `make extracted` writes Magic's netlist of each into build/extracted/ with a copy whose parallel MOS fingers are merged by layout/merge_fingers.py, which also gives each HBT's thermal node a starting guess of zero temperature rise, and `make model` compiles the model with OpenVAF into build/model/wasiq_core.osdi (the build does all three first). Every configuration signs off on the merged copies (`extracted =`, which signoff checks against the schematic and against Magic's capacitance); runs/extraction_merge.md sets them against Magic's split netlists. `make crossings`, `make records`, `make lo-sweep`, `make ism-band`, `make linearity`, `make blockers`, `make fault-model`, `make start-lo`, `make reference-range`, `make wake-timestep`, `make model-timestep` and `make extraction-merge` remake the records in runs/ (each takes 5 minutes to an hour and runs outside CI), `make passives` runs the AC checks of the passive models at typical, and `make plots` redraws the plots (it needs matplotlib, which CI does not install). `python3 doc/plots/layout_png.py --cell iq_core` (or `--cell bias`) redraws the picture of a layout with KLayout.
 
 `signoff` is a required tool. It runs the benches at every corner of the locked limits, with mismatch samples where a row asks for them, and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make check` prints. CI runs `.ci/run`, which installs pytest and numpy, checks that signoff, ngspice, make, klayout and openvaf are there, and then calls `make check`, which runs the three configurations side by side and prints each one's report when all have ended. `.ci/run` ends by printing its wall time and the CPU time of everything it ran.
 
