@@ -53,11 +53,10 @@ rload_q if_q 0 5k
 
 * gmin of 0.1 nS, against the default 1 pS, lets the operating point
 * converge at every corner and mismatch sample; it adds at most a few nA.
-* KLU takes the transient through the same time points to the same figures
-* as the default sparse solver, in about 60 percent of its CPU time
-* (Design failures, "Simulation time of the drawn bias"); its operating
-* point holds here since each HBT's thermal node has its starting guess.
-.options method=gear reltol=1e-4 gmin=1e-10 klu
+* The default sparse solver: KLU reaches the same figures in about 60
+* percent of the CPU time, but its operating point failed at ff_cold
+* (Design failures, "Repeated operating points of the reference trim").
+.options method=gear reltol=1e-4 gmin=1e-10
 * The operating point starts from the running state: the start-up timer's
 * node is otherwise left to the solver, which can fail to find it. The
 * replica, cascode and center-tap guesses, near their running levels, keep

@@ -388,8 +388,12 @@ operating point, through a hold of 1 Gohm into 1 mF that keeps that current
 fixed in the transient and AC runs, so the source is still a fixed current
 beside its 200 kohm. The failing ff_cold runs then converged, as did the
 operating point at all fifty mismatch samples of the five corners. KLU
-still failed one of the fifty (ff_cold, sample 3), so only the conv bench,
-whose mismatch runs are at tt and ss_hot, where KLU converged at every
-sample, uses it. The start-up bench keeps its trim by reset, whose repeated
-operating points have not failed.
+still failed one of the fifty (ff_cold, sample 3). The conv bench alone was
+put on KLU, since its mismatch runs are at tt and ss_hot, where KLU
+converged at every sample, and it ran in 34 CPU seconds against 58 with
+the same figures; but in the CI run on commit 334ae55 all six nominal conv
+runs at ff_cold, and the model bench's transistor run there, failed their
+operating point on KLU, and cb_reference could catch nothing. conv is back
+on the default solver, on which those runs converge. The start-up bench
+keeps its trim by reset, whose repeated operating points have not failed.
 
