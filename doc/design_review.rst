@@ -299,7 +299,9 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
        runs its block and two-tone runs side by side and the conv step is
        4 ps (runs/conv_timestep.md). KLU was tried and dropped for its
        operating point (Design failures, "Simulation time of the drawn
-       bias"). CI still takes about 70 minutes: not met.
+       bias"), and again on the merged netlists, where it failed every
+       nominal conv run at ff_cold. CI takes 26.5 minutes on 8 cores in the
+       CI run on commit 61bc8a0 (T3): met.
      - Planted fault secondary_load, caught by model_gain_agreement_typical
        in CI (52 dB at tt; the three circuit faults' reruns took 582 s side by side in the CI run on commit 5b36c7b). CI's wall time is in the README.
    * - V8
@@ -362,13 +364,17 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
      - bias_start runs once, in signoff/bias.toml, with its own rows; the
        three configurations run side by side; the wake rows come first
        among the project's own; `.ci/run` prints its wall and CPU time.
-       Merged MOS fingers (layout/merge_fingers.py) brought a whole
-       sign-off to 152 CPU-minutes, but half the mismatch samples at ss_hot
-       and one fault run then failed their operating point, and no solver
-       setting mended them all (Design failures, "Merged netlists that
-       failed the operating point at ss_hot"), so CI stays on the split
-       netlists. The wake and model time steps were not chosen again. Not
-       met.
-     - runs/extraction_merge.md (by hand, not by its script). CI on commit
-       1a390f7: 2569 s of wall time and 300 CPU-minutes on 8 cores, about
-       150 minutes on 2 cores; not met.
+       Every drawn cell signs off on its merged netlist
+       (layout/merge_fingers.py: parallel MOS fingers merged, each HBT's
+       thermal node given a starting guess, which mended the operating
+       points that failed at ss_hot). The reference trim is one operating
+       point; wake runs at 10 ps and reltol 1e-3, the model's switching and
+       two-tone runs at 6 ps, each chosen by a recorded convergence run.
+       conv stays on the default solver: KLU failed every nominal conv run
+       at ff_cold on the merged netlists. Met; the aim of 150 CPU-minutes
+       and 20 minutes is not.
+     - runs/extraction_merge.md, runs/wake_timestep.md and
+       runs/model_timestep.md, each made by its make target; tests of the
+       merge in tests/test_merge_fingers.py. CI on commit 61bc8a0: 1589 s
+       of wall time and 174.5 CPU-minutes on 8 cores, about 87 minutes on
+       2 cores, all three configurations SIGNOFF PASS.

@@ -59,7 +59,7 @@ Other figures of the same CI run:
 - Start-up and power-down (bias_start): the supply draws 0.53 to 1.02 uA with en low and the reference off, and 0.16 to 0.46 uA more with it on; the iref pin then reads 0.14 to 0.35 V. With the reference lost and en high the macro draws 0.95 to 1.94 mA and stays under 1.5 V. bias releases the cores 36 to 69 ns after a 2 ns supply ramp and 40 to 76 ns after en rises. The extra power of the start-up circuits with en high is 0.007 to 0.022 mW.
 - Wake-up (wake): 106 ns (ff_cold) to 152 ns (ss_hot) from en's edge to each channel's gain within 0.5 dB of its final value.
 - The model bench's gain error is 0.06 to 0.12 dB over the corners; its phase error is within 0.21 degree of the transistors'.
-- The CI run on commit 1a390f7 took 2569 s of wall time and 18008 CPU seconds on 8 cores, with the three configurations side by side (the converter's rows in 2094 s, bias's in 284 s, the converter's faults in 449 s). Every row of the three configurations was met and bias and iq_core ended SIGNOFF PASS, but the converter ended SIGNOFF FAIL: the if_pole_cap fault's build failed, because KLayout runs of the fault copies built side by side raced on a file that the kit's PCell library writes under /tmp (Design failures, "KLayout runs that raced"). The layout target now runs KLayout under a lock; after that change only the faults were rerun : with the lock, the if_pole_cap copy built and failed if_bandwidth at 59 MHz (`signoff run signoff/wasiq.toml --only faults` beside `signoff run signoff/iq_core.toml --only faults`, whose layout fault was caught). The whole of CI was not run again after that change. The earlier run on commit 5b36c7b took 4186 s of wall time with the configurations one after another and bias_start in two of them. One run costs, in CPU seconds on the split netlists: conv about 80 at the 4 ps step (97 at 3 ps, alone at tt), model 536 at tt (of which the five switching runs of the characterisation take 350), bias_start about 40 at ff_hot, and wake more than 900 at ss_hot. CI runs conv 120 times (30 nominal, 80 mismatch samples, 10 for the cb_reference fault), wake 5, bias_start 5, the model bench 6 (one for the secondary_load fault), and s11, ifloop, noise and lo_match 5 each, ifbw 15.
+- The CI run on commit 61bc8a0 (`.ci/run` in a fresh clone with an empty HOME) took 1589 s of wall time and 10468 CPU seconds (10390 s user, 78 s system; 174.5 CPU-minutes) on 8 cores, with the three configurations side by side, and all three ended SIGNOFF PASS: the converter's 19 rows in 1221 s, its three faults in 332 s, bias's rows in 223 s. On a 2-core machine that is about 87 minutes. Every drawn cell is simulated from its merged netlist. Mean wall time of one run under the full 8-core load, which is its CPU time for the single-thread runs: conv 68 s (110 runs: 30 nominal, 80 mismatch samples; 63 s in the 10 runs of the cb_reference fault), wake 150 s (5 runs), bias_start 105 s (5 runs, in signoff/bias.toml only), the model bench 229 s (5 runs, with its switching and two-tone runs side by side, so more CPU than wall; one more run for the secondary_load fault, 77 s), noise 21 s (5 runs), and s11, ifloop, lo_match 5 runs and ifbw 15 runs of a few seconds each. The same runs take about half as long on an idle machine. That run read the same worst rows as the table above within a few hundredths: gain 10.755 dB (ff_hot), I/Q gain difference 0.559 dB (ss_hot), phase error 0.727 degree, IF bandwidth 426.8 MHz, model gain error 0.109 dB, wake-up 108 to 152 ns.
 
 Records made outside CI, each named in its file. All but runs/conv_timestep.md, runs/start_lo.md and runs/reference_range.md were made before the power-down circuits, the CB retrim and the drawn bias, with bias as a schematic, and were not run again:
 
@@ -141,7 +141,7 @@ Two commands cover the work:
 - The balun, the coupled line and the transformers are not drawn; they are models. Their release also holds the design review's V3, V6, S4 and S5, which stand in signoff/pending.
 - The records made before this release (crossings, 30-sample mismatch, LO law, LO sweep, ISM band, linearity and blockers) ran with bias as a schematic and before the power-down circuits and the CB retrim; they were not run again.
 - Mismatch was not run at the crossings of the ranges, only at tt and ss_hot, and the start-up bench was not run under mismatch.
-- CI is over its CPU budget of 180 CPU-minutes: 2569 s of wall time and 18008 CPU seconds (300 CPU-minutes) on 8 cores in the CI run on commit 1a390f7, so a submission from a 2-core machine would take about 150, past the 120 minutes in which a CI run must end minutes. bias_start now runs once and the configurations run side by side. Merged MOS fingers brought a whole sign-off to 152 CPU-minutes, but half the mismatch samples at ss_hot then failed their operating point and no solver setting tried mended them all, so the sign-off stays on Magic's split netlists (runs/extraction_merge.md, Design failures, "Merged netlists that failed the operating point at ss_hot"). The wake and model benches' time steps were not chosen again by a convergence run.
+- CI is within its budget of 180 CPU-minutes and 30 minutes on 8 cores (174.5 CPU-minutes and 1589 s in the CI run on commit 61bc8a0), but not within the aim of 150 CPU-minutes and 20 minutes: the 110 conv runs take about three quarters of it. KLU, which halves a conv run, failed the operating point of every nominal conv run at ff_cold on the merged netlists, so conv stays on the default solver (Design failures, "Merged netlists that failed the operating point at ss_hot").
 - The model has no even-order term, no common mode at the LO pins, no noise and no power-down state, so blockers (IIP2), the quads' common-mode stability, the noise figure, start-up and wake-up come from the transistors only.
 - Each core's enable inverter is slow against its load during a 2 ns supply ramp; bias now holds en_core lower through the ramp, and the quads read 1.44 V at ff_hot at the end of a 2 ns ramp, 60 mV under the limit. Widening the cores' inverter PMOS, which alone gave 1.25 V in one run, waits for the next drawing of iq_core.
 
