@@ -29,6 +29,13 @@ TOLERANCE = {"gain_i_db": 0.05, "gain_q_db": 0.05, "phase_err_deg": 0.1, "vce_ma
              "wake_i_ns": 2, "wake_q_ns": 2}
 
 
+def solvers():
+    """Which benches of the record run KLU, read from their decks."""
+    klu = sorted({bench for bench, _, folder, _ in CASES
+                  if re.search(r"(?im)^\s*\.options\b.*\bklu\b", (RUNS / folder / "run.sp").read_text())})
+    return f"KLU in {', '.join(klu)}" if klu else "every bench on ngspice's default sparse solver"
+
+
 def subcircuit(text, name):
     match = re.search(rf"(?ims)^\.subckt {name} .*?^\.ends\b[^\n]*\n?", text)
     if not match:
@@ -69,8 +76,8 @@ def main():
           "their parallel MOS fingers merged by layout/merge_fingers.py. Every run of the record ran at the same time, "
           "one ngspice a core on an otherwise idle machine; CPU is ngspice's own user and system time. The merged "
           "netlists also hold the starting guess of zero temperature rise at each HBT's thermal node that "
-          "layout/merge_fingers.py writes; Magic's split netlists do not. The benches' own settings apply to both, "
-          "KLU in the conv bench among them.\n")
+          "layout/merge_fingers.py writes; Magic's split netlists do not. The benches' own settings apply to both; "
+          f"{solvers()}.\n")
     print("| bench | corner | figure | split | merged | change | within |")
     print("|---|---|---|---|---|---|---|")
     failed = []
