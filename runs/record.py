@@ -73,6 +73,8 @@ def commit():
                           check=True).stdout.strip()
     status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
                             check=True).stdout.splitlines()
+    # the record being written, which the Makefile moves into place when it is complete
+    status = [line for line in status if not line.endswith(".md.new")]
     if not status:
         return f"commit {head}, with a clean tree"
     paths = sorted({line[3:].split("/")[0] + ("/" if "/" in line[3:] else "") for line in status})
