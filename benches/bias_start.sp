@@ -12,17 +12,18 @@ wasiq start-up, enable edges, power-down and loss of the reference, LO off
 * The supply comes up in 2 ns, with rounded ends, and the enable tied to it
 * through 1 kohm. en falls at 300 ns and rises at 600 ns, each edge 2 ns
 * long as from a CMOS driver. The reference is removed at 900 ns with en
-* high, and en falls again at 1200 ns. The supply then falls in 20 ns at
-* 1500 ns and comes back in 20 ns at 1700 ns, the reference and en with it.
+* high, and en falls again at 1200 ns; the power-down current is read once
+* the taps have drained, 700 ns later. The supply then falls in 20 ns at
+* 2000 ns and comes back in 20 ns at 2200 ns, the reference and en with it.
 * The DC values are the operating point that the reference is trimmed at.
-vsupply vdd 0 dc {vdd} pwl(0 0 0.2n {0.05*vdd} 1.8n {0.95*vdd} 2n {vdd} 1500n {vdd} 1520n 0 1700n 0 1720n {vdd})
-ven en_drive 0 dc {vdd} pwl(0 0 0.2n {0.05*vdd} 1.8n {0.95*vdd} 2n {vdd} 300n {vdd} 302n 0 600n 0 602n {vdd} 1200n {vdd} 1202n 0 1700n 0 1720n {vdd})
+vsupply vdd 0 dc {vdd} pwl(0 0 0.2n {0.05*vdd} 1.8n {0.95*vdd} 2n {vdd} 2000n {vdd} 2020n 0 2200n 0 2220n {vdd})
+ven en_drive 0 dc {vdd} pwl(0 0 0.2n {0.05*vdd} 1.8n {0.95*vdd} 2n {vdd} 300n {vdd} 302n 0 600n 0 602n {vdd} 1200n {vdd} 1202n 0 2200n 0 2220n {vdd})
 ren en_drive en 1k
 
 * reference from its own supply, so that vsupply carries the macro alone
 .param iref_open=100u
 vref_supply ref_supply 0 dc {vdd} pwl(0 0 0.2n {0.05*vdd} 1.8n {0.95*vdd} 2n {vdd})
-iref_source ref_supply iref_out dc {iref_open} pwl(0 0 2n {iref_open} 900n {iref_open} 901n 0 1700n 0 1720n {iref_open})
+iref_source ref_supply iref_out dc {iref_open} pwl(0 0 2n {iref_open} 900n {iref_open} 901n 0 2200n 0 2220n {iref_open})
 rref_source iref_out 0 200k
 vref_pin iref_out iref 0
 
@@ -38,16 +39,19 @@ rload_i if_i 0 5k
 cload_q if_q 0 1p
 rload_q if_q 0 5k
 
-* gmin of 0.1 nS, against the default 1 pS, lets the operating point
-* converge at every corner and mismatch sample; it adds at most a few nA.
-.options method=gear reltol=1e-4 gmin=1e-10
+* ngspice's default gmin (1 pS): the hold states are held by the circuits,
+* not by the simulator's conductance to gnd.
+.options method=gear reltol=1e-4
 * The operating point starts from the running state: the start-up timer's
 * node is otherwise left to the solver, which can fail to find it. The
 * replica, cascode and center-tap guesses, near their running levels, keep
 * gmin stepping off paths on which it failed at some corners and samples.
 .nodeset v(xdut.xbias.tmr)={vdd} v(xdut.en_core)={vdd} v(xdut.xbias.holdb)=0
 .nodeset v(xdut.xbias.replica)={0.64*vdd} v(xdut.xbias.cas)={0.68*vdd} v(xdut.vlo_i)={0.57*vdd} v(xdut.vlo_q)={0.57*vdd}
-.tran 20p 2000n 0 0.5n
+* A 2 ns ceiling on the step read every figure within 4 mV and 0.1 ns of a
+* 0.5 ns ceiling at ff_hot, ff_cold and ss_hot, in 60 percent of the CPU time
+* (compared once while the step was chosen, not kept as a record).
+.tran 20p 2500n 0 2n
 
 .save v(vdd) i(vsupply) v(en) v(xdut.en_core) v(iref) i(vref_pin) v(if_i) v(if_q)
 * cascode-gate stack, the start-up branch that stays on

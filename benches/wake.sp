@@ -66,7 +66,9 @@ rload_q if_q 0 5k
 * gmin stepping off paths on which it failed at some corners and samples.
 .nodeset v(xdut.xbias.tmr)={vdd} v(xdut.en_core)={vdd} v(xdut.xbias.holdb)=0
 .nodeset v(xdut.xbias.replica)={0.64*vdd} v(xdut.xbias.cas)={0.68*vdd} v(xdut.vlo_i)={0.57*vdd} v(xdut.vlo_q)={0.57*vdd}
-.tran 10p 240n 0 10p
+* The taps come down to their level for about 100 ns after the cores start,
+* so the run goes on to 280 ns for the settled check.
+.tran 10p 280n 0 10p
 
 .save v(rf_open) v(en) v(xdut.en_core) v(if_i) v(if_q) i(vref_pin)
 

@@ -397,3 +397,82 @@ operating point on KLU, and cb_reference could catch nothing. conv is back
 on the default solver, on which those runs converge. The start-up bench
 keeps its trim by reset, whose repeated operating points have not failed.
 
+
+A 1 ns supply ramp that lifted the quad collectors
+--------------------------------------------------
+
+A 1 ns supply ramp at ff_hot put 1.55 V across a quad, against 1.43 V for the
+2 ns ramp. Each core's enb is driven by a 2 um PMOS into the 60 um mirror
+switch and the holds, so it lags the supply; the switch then closes the
+mirror's diode connection and the mirror lifts d and o to vdd less one Vsg
+while the taps are still at gnd. A 0.2 pF capacitor from each core's enb to
+vdd, and one from holdb to vdd in bias, make both follow a ramp of any speed;
+the 1 ns ramp then reads 1.29 V at ff_hot (scratch runs on the extracted
+cells, supply_sag bench). A capacitor from en_core to gnd was tried beside
+them and dropped: it slowed en_core's fall at power-down, and the quads read
+1.44 V as the cores turned off.
+
+A hold on the copy's collector that coupled the ramp in
+-------------------------------------------------------
+
+The first hold on coll was a 0.5 by 50 um NMOS with its gate on vdd, about
+1 uA. Its 25 um2 of gate coupled a 1 ns supply ramp into coll, which reached
+1.76 V, and the copy read 1.69 V. The hold is now two 0.5 by 20 um NMOS with
+their gates on cas (reference lost) and enb (power-down), and cas itself is
+pulled to gnd with en low, so the cascode is off in power-down.
+
+Supply sags that restarted the cores with the taps drained
+----------------------------------------------------------
+
+Sags to 1.6 and 1.2 V for 200 ns with 1 ns returns put 1.61 and 1.70 V
+across a quad at ff_hot, and a full loss 1.99 V. Two faults added up. The
+taps follow a sag through the divider and return at 35 uA into 1.9 pF while
+the collectors return with vdd. And the timer, charged to the sagged supply,
+sat more than one PMOS threshold under the returning vdd, so its inverter
+briefly raised holdb: the cores turned off while vb was still up, the CB
+current drained the taps through the saturated quads, and the timer, already
+half charged, released the cores again about 20 ns later with the taps near
+1 V. The taps' decoupling is now split between gnd and vdd in their static
+ratio (0.57), so the taps follow a fast supply step, and the timer trips at
+one NMOS threshold above gnd (a weak PMOS against a strong NMOS) with twice
+its capacitor, so a sag that leaves tmr above a threshold does not restart
+it. Every sag then reads 1.11 V at ff_hot.
+
+An en glitch that restarted the cores early
+-------------------------------------------
+
+With the timer tripping near one threshold, a 5 ns en pulse read 1.52 V:
+the pulse emptied the timer, holdb rose only after en had returned, and
+the cores turned off with vb still up, which drained the taps; the timer
+then ran out before the taps were back. enb in bias now rises through a
+0.5 by 2 um PMOS, so a 5 ns pulse does not reach the timer, and it falls
+at once when en rises, so wake-up is not delayed. The glitch reads 1.12 V.
+
+Taps that fell under running mirrors at power-down
+--------------------------------------------------
+
+With stronger tap holds, power-down read 1.45 to 1.52 V at ff_hot: en
+switched off the divider and the replica at once, while the cores turned off
+only after the timer, holdb and en_core had followed, so the quad bases fell
+while the mirrors still held d and o up. The divider, the replica switch and
+the tap holds now switch on don, the OR of en (after its filter) and en_core:
+at power-down they wait until the cores are off, and at wake-up they start
+with en. Power-down then reads 1.33 V from running and 1.38 V from the
+reference-lost state.
+
+Emitter-node sinks that moved the I/Q phase
+-------------------------------------------
+
+The first emitter-node sinks, 0.5 by 25 um NMOS with their gates on vdd,
+held the hold states but moved the running I/Q phase error at -4 dBm from
+0.22 to 0.96 degree at tt and to 2.0 degrees at ff_cold with +1 dBm and the
+loss on the Q port, and cost 0.1 dB of gain. Their gate sits over an
+inverted channel tied to the emitter node, about 14 fF each, and capacitance
+on that node turns LO amplitude into IF phase. The sinks now take their
+gate from a node that is high only while vb is down (a 1 uA pull-up against
+an NMOS on vb), which covers both hold states, and they are off while the
+core runs: the phase error is back to 0.23 degree at tt. A
+reference-loss detector in bias that would have turned the cores off was
+tried first; sensed from the replica it never fired, because the replica
+also feeds the divider, and sensed from the iref node the cores stayed off
+after en rose at ff_cold, which was not traced further.

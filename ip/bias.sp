@@ -20,6 +20,11 @@ xvbh vb holdb gnd gnd sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17e-12 ad=0.17e-12 ps=1
 xcopy coll iref degcopy gnd npn13G2 Nx=1 $ one iref for the replica
 xrcopy degcopy gnd gnd rppd w=2u l=5.1u b=0 $ as xrref, so the copy carries iref
 xncas replica cas coll gnd sg13_hv_nmos w=20u l=0.5u ng=4 as=4.2e-12 ad=3.8e-12 ps=26e-6 pd=24e-6 $ copy's Vce at most 2 Vbe less a threshold
+* coll is held by a path of its own in both hold states: with the reference
+* lost the cascode passes about 1 uA into xcollh, so coll sits one cascode Vgs
+* under cas; with en low cas is pulled to gnd and xcollp holds coll at gnd.
+xcollh coll cas gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 $ about 1 uA with cas up
+xcollp coll enb gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 $ with en low
 
 * cascode gate, one Vbe and one Vsg
 * A threshold in the stack follows the cascode's own, so the copy keeps
@@ -27,6 +32,7 @@ xncas replica cas coll gnd sg13_hv_nmos w=20u l=0.5u ng=4 as=4.2e-12 ad=3.8e-12 
 xpcas cas enb vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 $ a few uA
 xdcp casm casm cas cas sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 xdcn casm casm gnd gnd npn13G2 Nx=1
+xcasoff cas enb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 $ cascode off with en low
 
 * load replica and divider
 * The replica runs near the load diode's current density, so the tap sits
@@ -34,9 +40,14 @@ xdcn casm casm gnd gnd npn13G2 Nx=1
 xprep replica replica vdd vdd sg13_hv_pmos w=50u l=0.5u ng=8 as=11.4e-12 ad=9.5e-12 ps=66.1e-6 pd=53e-6 $ quarter of xpd
 xrtop replica divm gnd rppd w=1u l=64u b=0 $ with xrbot, tap at 0.43 of the replica
 xrbot tap divb gnd rppd w=1u l=50u b=0 $ about 13 kohm
-xdivt divm en tap gnd sg13_hv_nmos w=40u l=0.5u ng=8 as=7.65e-12 ad=6.8e-12 ps=49.7e-6 pd=40.7e-6 $ 30 ohm, 0.1 percent of the divider
-xdivb divb en gnd gnd sg13_hv_nmos w=40u l=0.5u ng=8 as=7.65e-12 ad=6.8e-12 ps=49.7e-6 pd=40.7e-6
-xctap tap gnd cap_cmim w=20u l=20u $ 0.6 pF
+xdivt divm don tap gnd sg13_hv_nmos w=40u l=0.5u ng=8 as=7.65e-12 ad=6.8e-12 ps=49.7e-6 pd=40.7e-6 $ 30 ohm, 0.1 percent of the divider
+xdivb divb don gnd gnd sg13_hv_nmos w=40u l=0.5u ng=8 as=7.65e-12 ad=6.8e-12 ps=49.7e-6 pd=40.7e-6
+* The taps' decoupling is split between gnd and vdd in the taps' static
+* ratio to the supply, about 0.57, so that a fast supply step moves each tap
+* with the quad collectors, which follow vdd through the mirrors. A sag of any
+* depth that returns in 1 ns then finds the taps already near their level.
+xctapg tap gnd cap_cmim w=13.2u l=13.2u $ 0.26 pF of the tap's 0.6 pF
+xctapv tap vdd cap_cmim w=15.25u l=15.25u $ 0.34 pF
 
 * divider boost while the taps charge
 * A divider of about a quarter the value in parallel until en_core rises.
@@ -60,8 +71,10 @@ xnsink tap nref gnd gnd sg13_hv_nmos w=20u l=1u ng=4 as=4.2e-12 ad=3.8e-12 ps=28
 * center-tap diodes
 xdi ct_i ct_i tap gnd npn13G2 Nx=1 $ adds one Vbe above the tap
 xdq ct_q ct_q tap gnd npn13G2 Nx=1
-xcvi ct_i gnd cap_cmim w=36u l=36u $ 1.9 pF
-xcvq ct_q gnd cap_cmim w=36u l=36u
+xcvig ct_i gnd cap_cmim w=23.6u l=23.6u $ 0.82 pF of 1.9 pF to gnd
+xcviv ct_i vdd cap_cmim w=27.1u l=27.1u $ 1.08 pF to vdd, 0.57 of the total
+xcvqg ct_q gnd cap_cmim w=23.6u l=23.6u
+xcvqv ct_q vdd cap_cmim w=27.1u l=27.1u
 
 * center-tap feed
 * The secondaries put a few nH in series with the quad bases in common mode,
@@ -74,33 +87,51 @@ xrctq ct_q vlo_q gnd rppd w=2u l=0.5u b=0
 * start-up timer
 * It releases the cores once the taps are up. Its current is a copy of the
 * tap current and its capacitor a fraction of theirs, so the delay follows the
-* taps' charge time over corner, about 1.5 times it.
+* taps' charge time over corner, about 1.5 times it. It trips at one NMOS
+* threshold above gnd, not one PMOS threshold below vdd: once run out it stays
+* run out through a supply sag to any level that keeps tmr above a threshold,
+* so a sag's return cannot restart the cores with the taps drained. When the
+* supply falls below tmr, xtdis and xptmr's drain diode discharge it.
 xptmr tmr replica vdd vdd sg13_hv_pmos w=2.5u l=0.5u ng=4 as=0.66e-12 ad=0.48e-12 ps=5.87e-6 pd=4.02e-6 $ a fifth of xpsi
-xctmr tmr gnd cap_cmim w=18u l=18u $ 0.5 pF
-xtmrr tmr enb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xctmr tmr gnd cap_cmim w=25.5u l=25.5u $ 0.95 pF, twice the cap of a trip at vdd less a threshold
+xtmrr tmr enb gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6 $ empties the timer within a 5 ns en pulse
+xtdis gnd vdd tmr vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 $ tmr follows a falling supply down
 
 * core enable
-* holdb must follow a 2 ns supply ramp, so its inverter has the stronger
-* PMOS: at a quarter of this width en_core rose to 0.76 V during the ramp at
-* ff_hot, and the cores' mirrors lifted the quad collectors to 1.56 V. The
-* long NMOS also limits the current while tmr rises slowly. en_core's NMOS
-* stays at 1 um: at 4 um the operating point failed at ss_hot mismatch samples.
-xthp holdb tmr vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72e-12 ad=1.36e-12 ps=16.68e-6 pd=8.34e-6 $ holdb within 0.6 V of the ramp
-xthn holdb tmr gnd gnd sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+* The strong NMOS sets the timer's trip near one threshold. holdb follows a
+* supply ramp of any speed through its capacitor to vdd, and each core's enb
+* through its own, so the cores stay off at power-up whatever the ramp rate.
+* en_core's NMOS stays at 1 um: at 4 um the operating point failed at ss_hot
+* mismatch samples.
+xthp holdb tmr vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 $ weak against xthn
+xthn holdb tmr gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6 $ trips near one threshold
+xcholdb holdb vdd cap_cmim w=11.7u l=11.7u $ 0.2 pF, holdb follows a fast supply ramp
 xecp en_core holdb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 xecn en_core holdb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 
 * power-down
 * With en low the reference is sunk to gnd, the replica and divider are off
-* and the taps discharge slowly through weak holds, so that the mirrors in the
-* cores are off before the quad bases fall.
-xinvp enb en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+* and the taps discharge through holds. enb rises slowly through a weak PMOS,
+* so an en pulse of 5 ns does not reach the timer; it falls at once when en
+* rises. The replica, the divider and the tap holds switch on don, the OR of
+* en and en_core: at power-down they wait until the cores are off, so the
+* quad bases do not fall under running mirrors, and at wake-up they start
+* with en.
+xinvp enb en vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 $ slow rise, rejects an en pulse of 5 ns
 xinvn enb en gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xenfp enf enb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ en after the filter
+xenfn enf enb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xnorp1 norm enf vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ doff = neither en nor en_core
+xnorp2 doff en_core norm vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xnorn1 doff enf gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xnorn2 doff en_core gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xdonp don doff vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xdonn don doff gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 xshunt iref enb shunt gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ pin near 0.2 V at 100 uA
 xshuntb shunt holdb gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ only once the cores are off
-xproff replica en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-xcth ct_i enb gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-xcqh ct_q enb gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-xtaph tap enb gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+xproff replica don vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xcth ct_i doff gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 $ taps down within about 300 ns
+xcqh ct_q doff gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+xtaph tap doff gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 
 .ends bias

@@ -85,6 +85,20 @@ xdsn g en d gnd sg13_hv_nmos w=30u l=0.5u ng=6 as=7.2e-12 ad=5.7e-12 ps=42.9e-6 
 xgoff g enl vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 xhd d enb gnd gnd sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 $ about 1 uA
 xho o enb gnd gnd sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+* enb follows a supply ramp of any speed through its capacitor to vdd, so the
+* mirror stays off at power-up while the inverter's 2 um PMOS charges its load.
+xcenb enb vdd cap_cmim w=11.7u l=11.7u $ 0.2 pF
+
+* emitter-node sinks
+* With no CB current (power-down, reference lost) the quads' base-emitter
+* junctions rectify the LO onto their emitter nodes, which nothing else
+* discharges. About 2 uA each holds them one Vbe under the bases. The sinks
+* are on only while vb is down: their gate capacitance on the emitter nodes
+* moved the running I/Q phase error from 0.2 to 1 degree at tt.
+xhup hold gnd vdd vdd sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 $ about 1 uA
+xhdn hold vb gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 $ hold low while vb runs the CB units
+xsinkp tailp hold gnd gnd sg13_hv_nmos w=0.5u l=25u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 $ about 2 uA
+xsinkn tailn hold gnd gnd sg13_hv_nmos w=0.5u l=25u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 
 * follower switch
 * It turns on some 10 ns after the mirror, once o has risen, and off at once,

@@ -98,11 +98,12 @@ npn_cell.copy_tree(kit.cell("npn13G2"))
 
 PITCH = 0.75
 TRACKS = {
-    "a": ["replica", "ct_i", "ct_q", "nref", "tmr", "cas", "enb", "holdb", "en_core", "en", "casm", "vb", "iref", "tap"],
-    "b": ["nref", "tap", "coll", "replica", "cas", "vb", "iref", "en_core", "divm", "en", "divmw", "holdb", "divb",
-          "divbw", "ct_i", "ct_q", "enb"],
+    "a": ["replica", "ct_i", "ct_q", "nref", "tmr", "cas", "enb", "holdb", "en_core", "en", "enf", "doff", "don",
+          "casm", "vb", "iref", "tap", "vdd", "gnd"],
+    "b": ["nref", "tap", "coll", "replica", "cas", "vb", "iref", "en_core", "divm", "don", "divmw", "holdb", "divb",
+          "divbw", "ct_i", "ct_q", "enb", "doff"],
     "c": ["ct_i", "tap", "iref", "degref", "coll", "degcopy", "ct_q", "casm", "enb"],
-    "d": ["gnd", "replica", "divm", "tap", "divb", "divmw", "divbw", "ct_i", "vlo_i", "ct_q", "vlo_q"],
+    "d": ["gnd", "vdd", "replica", "divm", "tap", "divb", "divmw", "divbw", "ct_i", "vlo_i", "ct_q", "vlo_q"],
 }
 
 
@@ -144,7 +145,7 @@ def to_rail(row, x, ly, width=0.16):
 # Strips and gates carry one net each. Strips on the row's supply run away from
 # the bundle to the tap bar, the others to their tracks. Each run of equal gates
 # shares a poly bar on the bundle side, contacted at its first gate. A supply gate
-# is a dummy and is strapped to the outer strip beside it.
+# with a supply strip outside it is a dummy and is strapped to that strip.
 
 def mos(row, x, model, finger, length, strips, gates, supply):
     ng = len(gates)
@@ -154,7 +155,7 @@ def mos(row, x, model, finger, length, strips, gates, supply):
         sx = x + 0.15 + k * pitch
         if net == supply:
             to_rail(row, sx, finger / 2)
-        if net not in (None, "vdd", "gnd"):
+        if net is not None and not (net == supply and net in ("vdd", "gnd")):
             stub(row, net, sx, gy(row, 0.2))
     start = 0
     while start < ng:
@@ -167,10 +168,9 @@ def mos(row, x, model, finger, length, strips, gates, supply):
         c = left + length / 2
         rect("cont", c - 0.08, gy(row, -0.41), c + 0.08, gy(row, -0.25))
         rect("m1", c - 0.13, gy(row, -0.46), c + 0.13, gy(row, -0.2))
-        if net == supply:
-            k = 0 if start == 0 else end + 1
+        k = 0 if start == 0 else end + 1
+        if net == supply and strips[k] == supply:
             sx = x + 0.15 + k * pitch
-            assert strips[k] == supply, f"dummy gate {start} has no supply strip beside it"
             rect("m1", sx - 0.08, gy(row, -0.46), c, gy(row, -0.2))
             rect("m1", sx - 0.08, gy(row, -0.46), sx + 0.08, gy(row, 0.1))
         else:
@@ -243,27 +243,40 @@ def rppd(row, x, width, length, near, far, dummy=False):
     return x + width
 
 
-# cap_cmim from the kit's PCells, MIM from 1.6 um past the row's edge
-# The top plate reaches its track on a TopMetal1 tab. The bottom plate goes to
-# the row's gnd rail under the plate, or on a Metal5 tab to a gnd track.
+# cap_cmim from the kit's PCells, MIM from base um past the row's edge
+# The top plate reaches its track on a TopMetal1 tab and the bottom plate on a
+# Metal5 tab. Both may cross the row's devices.
 
-def cmim(row, x, size, net):
-    place(pcell("cmim", w=um(size), l=um(size)), x, gy(row, 1.6), ROWS[row][1])
+def plate_tab(row, x, start, net):
+    wire("m5", [(x, gy(row, start)), (x, track_y(row, net))], 1.0)
+    via(x, track_y(row, net), "m3", "m5")
+    drops.setdefault((row, net), []).append((x, None))
+
+
+def cmim(row, x, size, net, plate, base=1.6):
+    place(pcell("cmim", w=um(size), l=um(size)), x, gy(row, base), ROWS[row][1])
     tab = x + 0.3 * size
-    wire("tm1", [(tab, gy(row, 3.0)), (tab, track_y(row, net))], 1.64)
+    wire("tm1", [(tab, gy(row, base + 1.4)), (tab, track_y(row, net))], 1.64)
     via(tab, track_y(row, net), "m3", "tm1")
     drops.setdefault((row, net), []).append((tab, None))
-    ground = x + 0.8 * size
-    if row in FAR:
-        via(ground, gy(row, FAR[row] + 0.5), "m1", "m5")
-    else:
-        wire("m5", [(ground, gy(row, 1.3)), (ground, track_y(row, "gnd"))], 1.0)
-        via(ground, track_y(row, "gnd"), "m3", "m5")
-        drops.setdefault((row, "gnd"), []).append((ground, None))
+    plate_tab(row, x + 0.8 * size, base - 0.3, plate)
     return x + size
 
 
-# row a: PMOS mirrors on the replica gate, cascode and logic PMOS, NMOS logic, timer and tap decoupling
+# Two caps on one top net, the larger behind the smaller: their top plates are
+# joined on TopMetal1, and the far bottom plate passes the near cap on Metal5.
+
+def cmim_pair(row, x, near, far, net, near_plate, far_plate):
+    cmim(row, x, near, net, near_plate)
+    base = 1.6 + near + 2.0
+    place(pcell("cmim", w=um(far), l=um(far)), x, gy(row, base), ROWS[row][1])
+    tab = x + 0.3 * near
+    wire("tm1", [(tab, gy(row, base - 3.0)), (tab, gy(row, base + 1.0))], 1.64)
+    plate_tab(row, x + near + 1.7, base + 1.0, far_plate)
+    return x + far
+
+
+# row a: PMOS mirrors on the replica gate, cascode and logic PMOS, NMOS logic, capacitors beyond the rail
 # xprep takes eight fingers and each of xpsi, xpsq and xpsn two, all 6.25 um
 # wide, between dummy fingers on vdd. xptmr has its own fingers at a fifth of
 # the width, again between dummies.
@@ -273,49 +286,67 @@ pmos_devices = [
     ("pmosHV", 6.25, 0.5, mirror, ["vdd"] + ["replica"] * 14 + ["vdd"]),
     ("pmosHV", 1.25, 0.5, ["vdd", "vdd", "tmr", "vdd", "vdd"], ["vdd", "replica", "replica", "vdd"]),
     ("pmosHV", 0.5, 4.0, ["vdd", "cas"], ["enb"]),
-    ("pmosHV", 4.0, 0.5, ["vdd", "holdb", "vdd"], ["tmr", "tmr"]),
+    ("pmosHV", 1.0, 0.5, ["vdd", "holdb"], ["tmr"]),
     ("pmosHV", 2.0, 0.5, ["vdd", "en_core"], ["holdb"]),
-    ("pmosHV", 2.0, 0.5, ["vdd", "enb"], ["en"]),
-    ("pmosHV", 2.0, 0.5, ["vdd", "replica"], ["en"]),
+    ("pmosHV", 0.5, 2.0, ["vdd", "enb"], ["en"]),
+    ("pmosHV", 2.0, 0.5, ["vdd", "enf"], ["enb"]),
+    ("pmosHV", 2.0, 0.5, ["vdd", None, "doff"], ["enf", "en_core"]),     # xnorp1 and xnorp2
+    ("pmosHV", 2.0, 0.5, ["vdd", "don"], ["doff"]),
+    ("pmosHV", 2.0, 0.5, ["vdd", "replica"], ["don"]),
+    ("pmosHV", 1.0, 0.5, ["tmr", "gnd"], ["vdd"]),                       # xtdis
 ]
 start, end = mos_group("a", 0.5, pmos_devices, "vdd")
 label("m1", "vdd", start + 0.5, gy("a", FAR["a"] + 0.5))
+
+# vdd track, fed from the first dummy strip
+stub("a", "vdd", start + 0.15, gy("a", 0.2))
 
 # xdcp sits in its own NWell, tied to its source cas
 start, end = mos_group("a", end + 3.5, [("pmosHV", 1.0, 0.5, ["cas", "casm"], ["casm"])], "cas")
 
 nmos_logic = [
     ("nmosHV", 0.5, 4.0, ["vb", "gnd"], ["holdb"]),
-    ("nmosHV", 1.0, 0.5, ["tmr", "gnd"], ["enb"]),
-    ("nmosHV", 0.5, 2.0, ["holdb", "gnd"], ["tmr"]),
+    ("nmosHV", 4.0, 0.5, ["tmr", "gnd"], ["enb"]),
+    ("nmosHV", 4.0, 0.5, ["holdb", "gnd"], ["tmr"]),
     ("nmosHV", 1.0, 0.5, ["en_core", "gnd"], ["holdb"]),
     ("nmosHV", 1.0, 0.5, ["enb", "gnd"], ["en"]),
+    ("nmosHV", 1.0, 0.5, ["enf", "gnd"], ["enb"]),
+    ("nmosHV", 1.0, 0.5, ["doff", "gnd", "doff"], ["enf", "en_core"]),   # xnorn1 and xnorn2
+    ("nmosHV", 1.0, 0.5, ["don", "gnd"], ["doff"]),
+    ("nmosHV", 1.0, 0.5, ["cas", "gnd"], ["enb"]),
     ("nmosHV", 2.0, 0.5, ["iref", None, "gnd"], ["enb", "holdb"]),    # xshunt and xshuntb
 ]
 start, end = mos_group("a", end + 2.5, nmos_logic, "gnd")
 top_rail = start
-x = cmim("a", end + 2.6, 18, "tmr")
-x = cmim("a", x + 2.0, 20, "tap")
-right = x + 0.6
+right = end
 
-# row b: NMOS reference and sink, cascode, CB base switch, divider switches and tap holds
+# timer, tap and holdb capacitors
+x = 0.5
+for size, net, plate in ((25.5, "tmr", "gnd"), (13.2, "tap", "gnd"), (15.25, "tap", "vdd"), (11.7, "holdb", "vdd")):
+    end = cmim("a", x, size, net, plate, base=7.0)
+    x = end + 2.0
+right = max(right, end + 0.6)
+
+# row b: NMOS reference and sink, cascode, CB base switch, divider switches, tap holds and a collector hold
 # xnref takes two fingers and xnsink four, 5 um each, between dummies on gnd.
 nmos_devices = [
     ("nmosHV", 5.0, 1.0, ["gnd", "gnd", "nref", "gnd", "tap", "gnd", "tap", "gnd", "gnd"],
      ["gnd"] + ["nref"] * 6 + ["gnd"]),
     ("nmosHV", 5.0, 0.5, ["coll", "replica"] * 2 + ["coll"], ["cas"] * 4),
     ("nmosHV", 5.0, 0.5, ["vb", "iref"] * 2 + ["vb"], ["en_core"] * 4),
-    ("nmosHV", 5.0, 0.5, ["tap", "divm"] * 4 + ["tap"], ["en"] * 8),
+    ("nmosHV", 5.0, 0.5, ["tap", "divm"] * 4 + ["tap"], ["don"] * 8),
     ("nmosHV", 5.0, 0.5, ["divm", "divmw", "divm"], ["holdb"] * 2),
-    ("nmosHV", 5.0, 0.5, ["gnd", "divb"] * 4 + ["gnd"], ["en"] * 8),
+    ("nmosHV", 5.0, 0.5, ["gnd", "divb"] * 4 + ["gnd"], ["don"] * 8),
     ("nmosHV", 5.0, 0.5, ["divb", "divbw", "divb"], ["holdb"] * 2),
-    ("nmosHV", 0.5, 20.0, ["ct_i", "gnd"], ["enb"]),
-    ("nmosHV", 0.5, 20.0, ["ct_q", "gnd"], ["enb"]),
+    ("nmosHV", 0.5, 5.0, ["ct_i", "gnd"], ["doff"]),
+    ("nmosHV", 0.5, 5.0, ["ct_q", "gnd"], ["doff"]),
+    ("nmosHV", 0.5, 5.0, ["tap", "gnd"], ["doff"]),
+    ("nmosHV", 0.5, 20.0, ["coll", "gnd"], ["cas"]),
 ]
 start, end = mos_group("b", 0.5, nmos_devices, "gnd", tap=False)
 right = max(right, end)
 
-# row c: npn row with xref and xcopy in the middle, reference resistors, tap hold
+# row c: npn row with xref and xcopy in the middle, reference resistors, collector hold
 # The outer units are dummies with every terminal on gnd.
 units = [("gnd",) * 3, ("ct_i", "ct_i", "tap"), ("iref", "iref", "degref"), ("coll", "iref", "degcopy"),
          ("ct_q", "ct_q", "tap"), ("casm", "casm", "gnd"), ("gnd",) * 3]
@@ -334,7 +365,7 @@ for x in (first - 3.6, last + 3.6):
 x = last + 4.8
 for near, far, dummy in ((None, "gnd", True), ("degref", "gnd", False), ("degcopy", "gnd", False), (None, "gnd", True)):
     x = rppd("c", x, 2.0, 5.1, near, far, dummy) + 1.0
-start, end = mos_group("c", x + 0.5, [("nmosHV", 0.5, 20.0, ["tap", "gnd"], ["enb"])], "gnd", tap=False)
+start, end = mos_group("c", x + 0.5, [("nmosHV", 0.5, 20.0, ["coll", "gnd"], ["enb"])], "gnd", tap=False)
 right = max(right, end)
 
 # gnd rail between rows b and c
@@ -348,8 +379,8 @@ for length, near, far, dummy in ((64, "gnd", None, True), (64, "divm", "replica"
     x = rppd("d", x, 1.0, length, near, far, dummy) + 1.0
 x = rppd("d", x + 0.5, 2.0, 0.5, "ct_i", "vlo_i") + 1.0
 x = rppd("d", x, 2.0, 0.5, "ct_q", "vlo_q")
-x = cmim("d", x + 2.0, 36, "ct_i")
-x = cmim("d", x + 2.0, 36, "ct_q")
+x = cmim_pair("d", x + 2.0, 23.6, 27.1, "ct_i", "gnd", "vdd")
+x = cmim_pair("d", x + 2.0, 23.6, 27.1, "ct_q", "gnd", "vdd")
 right = max(right, x + 0.6)
 
 

@@ -230,6 +230,9 @@ GND_RAIL = 9.6          # gnd rail under the IF blocks on Metal1
 EDGE = SIDE + 48.6      # pins of the side blocks
 FOLLOWER = SIDE + 20.0  # IF follower
 DIODE = SIDE + 27.1     # follower's collector diode
+SINK = SPINE + 0.6      # emitter-node sinks, drain end, on the tail rows
+SINK_GATE = SINK + 25.0 # their gate contacts and the hold riser on Metal2
+SINK_GND = SINK + 26.8  # gnd line on Metal1 from their sources down to xhdn
 
 # CB array
 # We draw the array as a two-column checkerboard. Every row holds one I and one Q
@@ -319,6 +322,10 @@ O_HOLD_Y, D_HOLD_Y = 58.2, 59.13
 FSW_Y = 8.75            # fsw under the follower to xfsw and xfcoff on Metal3
 FSW, FSW_Y0 = SIDE + 34.2, 11.0
 FCOFF, FCOFF_Y0 = SIDE + 31.1, 14.0
+ENB_CAP, ENB_CAP_Y = 14.0, 45.5     # enb capacitor over the holds, short of their o and d taps
+PULL_UP, PULL_UP_Y = SINK + 28.9, -58.4         # xhup, turned, beside the base decoupling
+PULL_UP_TIE = PULL_UP + 1.5                     # its NWell ties under the vdd riser
+PULL_DOWN, PULL_DOWN_Y = SINK_GATE - 0.15, -57.0  # xhdn, drain strip under the hold riser
 
 
 def inverter(s, u, p_width, nmos=True):
@@ -400,6 +407,13 @@ def draw_power_down(s):
     side_wire("m3", s, [(TRACK_ENB, enb_y), (TRACK_ENB, SWITCH_P + 10.33)])
     side_via(s, TRACK_ENB, SWITCH_P + 10.33, "m2", "m3")
     side_wire("m2", s, [(TRACK_ENB, SWITCH_P + 10.33), (strip_at(SWITCH, 1), SWITCH_P + 10.33)])
+
+    # enb capacitor: top plate enb on TopMetal1, bottom plate up to the vdd rail
+    place(pcell("cmim", w="11.7u", l="11.7u"), s, ENB_CAP, ENB_CAP_Y)
+    side_via(s, TRACK_ENB, SWITCH_P + 10.33, "m3", "tm1")
+    side_wire("tm1", s, [(TRACK_ENB, SWITCH_P + 10.33), (TRACK_ENB, ENB_CAP_Y + 1.0)], 1.64)
+    side_wire("m5", s, [(ENB_CAP + 8.0, ENB_CAP_Y + 11.0), (ENB_CAP + 8.0, VDD_Y)], 0.6)
+    side_via(s, ENB_CAP + 8.0, VDD_Y, "m4", "m5")
 
     # enl to the gate pull-up
     enl_y = CELL_N + 4.2
@@ -485,6 +499,62 @@ def draw_follower_switch(s):
     poly_contact(s, tab, FCOFF_Y0 + 1.35, width=0.3)
     side_wire("m2", s, [(tab, FCOFF_Y0 + 1.35), (tab, FSW_Y)])
     side_via(s, tab, FSW_Y, "m2", "m3")
+
+
+def draw_sinks(s):
+    """xsinkp and xsinkn beyond the gnd spine, each level with its own tail row, and xhup and xhdn on their gates."""
+    # The drains take the tail rows on short Metal3 stubs, because every fF on
+    # tailp or tailn turns LO amplitude into IF phase. Gates and sources sit at
+    # the far end, and hold stays beyond them.
+    for half in (1, -1):
+        y = half * QUAD_ROW
+        place(pcell("nmosHV", w="0.5u", l="25u", ng="1"), s, SINK, y - half * 0.25, flip=half < 0)
+        side_wire("m3", s, [(QUAD_COLUMNS[3], y), (SINK + 0.15, y)])
+        side_via(s, SINK + 0.15, y, "m1", "m3", pad=0.29)
+
+        # gate tab to the hold riser
+        side_rect("poly", s, SINK_GATE - 0.36, y + half * 0.43, SINK + 25.34, y + half * 1.03)
+        poly_contact(s, SINK_GATE, y + half * 0.73)
+
+        # source and a substrate tie to the gnd spine
+        place(pcell("ptap1", w="1u", l="1u"), s, SINK + 26.3, y - half * 0.5, flip=half < 0)
+        side_rect("m1", s, SINK + 25.45, y - 0.13, SINK_GND, y + 0.13)
+        side_wire("m1", s, [(SINK_GND, y), (SINK_GND, half * 6.5), (SPINE, half * 6.5)])
+
+    # hold riser and gnd line down to xhdn
+    side_wire("m2", s, [(SINK_GATE, QUAD_ROW + 0.73), (SINK_GATE, PULL_DOWN_Y + 0.5)])
+    side_wire("m1", s, [(SINK_GND, -6.5), (SINK_GND, PULL_DOWN_Y + 0.5)])
+
+    # xhup: drain strip on top to hold, source strip at the bottom to vdd
+    drain_y = PULL_UP_Y + 50.53
+    mosfet("pmosHV", s, PULL_UP, PULL_UP_Y, 0.5, 50, turn=True)
+    side_via(s, PULL_UP + 0.25, drain_y, "m1", "m2", pad=0.29)
+    side_wire("m2", s, [(PULL_UP + 0.25, drain_y), (SINK_GATE, drain_y)])
+    side_rect("m1", s, PULL_UP, PULL_UP_Y + 0.02, PULL_UP_TIE + 0.5, PULL_UP_Y + 0.28)
+    side_rect("poly", s, SINK_GND - 0.25, -30.3, PULL_UP - 0.1, -29.7)
+    side_rect("cont", s, SINK_GND - 0.08, -30.08, SINK_GND + 0.08, -29.92)
+
+    # NWell ties along the channel, which is longer than the 20 um latch-up reach
+    # The NWell reaches 0.7 um past the ties, so that the buried layer generated
+    # in it covers theirs and leaves no notch under NBL.a.
+    for y in (PULL_UP_Y - 0.35, -33.5, -13.5):
+        place(pcell("ntap1", w="1u", l="1u"), s, PULL_UP_TIE, y)
+        side_via(s, PULL_UP_TIE + 0.5, y + 0.5, "m1", "m2", pad=0.29)
+    side_rect("nwell", s, PULL_UP - 0.62, PULL_UP_Y - 0.62, PULL_UP_TIE + 1.7, drain_y + 0.77)
+
+    # vdd from the follower switch's supply wire, around the hold riser
+    side_via(s, SINK_GATE, FSW_Y0 + 10.35, "m2", "m3")
+    side_wire("m2", s, [(SINK_GATE, FSW_Y0 + 10.35), (SINK_GATE, 8.0), (PULL_UP_TIE + 0.5, 8.0),
+                        (PULL_UP_TIE + 0.5, PULL_UP_Y + 0.15)])
+
+    # xhdn: drain on the hold riser, source to the gnd line, gate below to vb
+    mosfet("nmosHV", s, PULL_DOWN, PULL_DOWN_Y, 1, 1)
+    side_via(s, SINK_GATE, PULL_DOWN_Y + 0.5, "m1", "m2", pad=0.29)
+    side_rect("m1", s, PULL_DOWN + 1.45, PULL_DOWN_Y, SINK_GND + 0.15, PULL_DOWN_Y + 1.0)
+    place(pcell("ptap1", w="1u", l="1u"), s, SINK + 26.3, PULL_DOWN_Y + 2.0)
+    side_rect("poly", s, PULL_DOWN + 0.34, PULL_DOWN_Y - 0.8, PULL_DOWN + 1.34, PULL_DOWN_Y)
+    poly_contact(s, PULL_DOWN + 0.84, PULL_DOWN_Y - 0.5)
+    side_wire("m2", s, [(PULL_DOWN + 0.84, PULL_DOWN_Y - 0.5), (PULL_DOWN + 0.84, VB_Y), (32.6, VB_Y)])
 
 
 def draw_core(s, lo_pins, if_pin):
@@ -632,6 +702,7 @@ def draw_core(s, lo_pins, if_pin):
 
     draw_power_down(s)
     draw_follower_switch(s)
+    draw_sinks(s)
 
     # CB base decoupling beside the n half of the array, fed on TopMetal1 from the vb rail
     # Its plates keep 6.8 um from the tailn buses, which the static plate would load.

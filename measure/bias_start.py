@@ -13,14 +13,17 @@ EN_FALL = 300e-9
 EN_RISE = 600e-9
 REFERENCE_OFF = 900e-9
 EN_FALL_AGAIN = 1200e-9
-SUPPLY_BACK = 1700e-9
-STOP = 2000e-9
+SUPPLY_BACK = 2200e-9
+STOP = 2500e-9
 STACK_PROBE = "i(@q.xdut.xbias.xdcn.qnpn13g2[ic])"
-# the last 100 ns of each state, when it has settled, ending 10 ns before the next event
+# the last 100 ns of each state, ending 10 ns before the next event. The taps drain
+# for about 500 ns after en falls, so the first power-down window is read while they
+# still do; the second is read after 690 ns, settled.
 ON = (190e-9, 290e-9)
 POWER_DOWN = (490e-9, 590e-9)
 REFERENCE_LOST = (1090e-9, 1190e-9)
-POWER_DOWN_NO_REFERENCE = (1390e-9, 1490e-9)
+POWER_DOWN_NO_REFERENCE = (1890e-9, 1990e-9)
+BEFORE_SETTLED = (1790e-9, 1890e-9)
 
 
 def first_rise(time, signal, level, after, before):
@@ -46,6 +49,8 @@ def measure(folder):
 
     # supply current in each settled state
     figures["pd_current_ua"] = analysis.average(time, current, *POWER_DOWN_NO_REFERENCE) * 1e6
+    # how far the settled figure still moves: the previous 100 ns against it
+    figures["pd_current_drift_ua"] = analysis.average(time, current, *BEFORE_SETTLED) * 1e6 - figures["pd_current_ua"]
     figures["pd_current_ref_on_ua"] = analysis.average(time, current, *POWER_DOWN) * 1e6
     figures["reference_lost_current_ma"] = analysis.average(time, current, *REFERENCE_LOST) * 1e3
 

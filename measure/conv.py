@@ -46,8 +46,8 @@ def gains(time, if_i, if_q, rf_open, rf_frequency=RF_FREQUENCY, lo_frequency=LO_
     }
 
 
-def vce_max(plot, devices):
-    """Largest collector-emitter voltage of any HBT over the whole run.
+def vce_max(plot, devices, window=None):
+    """Largest collector-emitter voltage of any HBT over the whole run, or over the samples in window.
 
     Fails, naming the instances, when a collector or emitter node was not saved.
     """
@@ -64,12 +64,16 @@ def vce_max(plot, devices):
             f"{len(missing)} HBT nodes not saved (regenerate benches/hbt_nodes.inc "
             f"with python3 -m measure.hbt_nodes): {listed}"
         )
+    if window is None:
+        window = np.ones(len(plot.scale), dtype=bool)
+    if not np.any(window):
+        raise MeasureError("no sample in the window of the HBT voltages")
     zero = np.zeros_like(plot.scale)
     worst = -np.inf
     for device in devices:
         collector = zero if device.collector == "0" else plot[f"v({device.collector})"]
         emitter = zero if device.emitter == "0" else plot[f"v({device.emitter})"]
-        worst = max(worst, float(np.max(collector - emitter)))
+        worst = max(worst, float(np.max((collector - emitter)[window])))
     return worst
 
 

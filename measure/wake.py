@@ -8,7 +8,7 @@ from measure import analysis, conv, rawfile
 from measure.common import MeasureError, main, run_file, vector
 
 EN_EDGE = 10e-9
-STOP = 240e-9
+STOP = 280e-9
 # one IF period, slid in 1 ns steps; a window's gain is dated by its end
 WINDOW = 25e-9
 STEP = 1e-9

@@ -55,6 +55,7 @@ def start_folder(folder, start=60e-9, wake=45e-9, restart=70e-9, peaks=(0.0, 0.0
 def test_currents_levels_and_times(tmp_path):
     figures = bias_start.measure(start_folder(tmp_path))
     assert figures["pd_current_ua"] == pytest.approx(0.7, rel=1e-6)
+    assert figures["pd_current_drift_ua"] == pytest.approx(0.0, abs=1e-9)
     assert figures["pd_current_ref_on_ua"] == pytest.approx(0.3, rel=1e-6)
     assert figures["reference_lost_current_ma"] == pytest.approx(1.5, rel=1e-6)
     assert figures["on_current_ma"] == pytest.approx(4.4, rel=1e-6)
