@@ -20,14 +20,16 @@ layout:
 
 # Magic's netlist of each drawn cell, and the same with its parallel MOS fingers merged and a
 # starting guess at each HBT's thermal node, which every configuration signs off on. The merged
-# netlist is left out (merged set empty) while signoff extract writes Magic's.
+# netlist is left out (merged set empty) while signoff extract writes Magic's. Each merged MOS takes
+# the name of its device in the cell's schematic, so that benches can probe it by that name.
 DRAWN := iq_core bias
+SCHEMATIC_iq_core := ip/iq_core.sp ip/mixer_core.sp
+SCHEMATIC_bias := ip/bias.sp
 extracted: layout
 	rm -f $(foreach cell,$(DRAWN),build/extracted/$(cell).spice build/extracted/$(cell).merged.spice)
 	$(SIGNOFF) extract -D merged= signoff/wasiq.toml $(DRAWN)
-	@for cell in $(DRAWN); do \
-	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
-	done
+	$(foreach cell,$(DRAWN),$(PYTHON) layout/merge_fingers.py build/extracted/$(cell).spice \
+	  build/extracted/$(cell).merged.spice --schematic $(SCHEMATIC_$(cell)) &&) true
 
 # behavioural mixer core
 model:
@@ -86,10 +88,12 @@ blockers: build
 fault-model: build
 	$(PYTHON) runs/fault_model.py cb_reference tt ss_hot > runs/cb_reference_model.md.new && mv runs/cb_reference_model.md.new runs/cb_reference_model.md
 
-# every row with the reference at 90 and 110 uA, without mismatch samples (about 40 minutes), and the start-up with the LO on (about an hour)
+# every row with the reference at 90 and 110 uA, without mismatch samples (about 40 minutes)
 reference-range: build
 	$(PYTHON) runs/reference_range.py > runs/reference_range.md.new && mv runs/reference_range.md.new runs/reference_range.md
 
+# the hold states (both skews, a 600 ns window) and the supply sags with the LO at +1 dBm, at the five
+# corners, all runs side by side (about 80 minutes on 8 cores)
 start-lo: build
 	$(PYTHON) runs/start_lo.py > runs/start_lo.md.new && mv runs/start_lo.md.new runs/start_lo.md
 

@@ -56,6 +56,32 @@ rload_q if_q 0 5k
 .save v(vdd) i(vsupply) v(en) v(xdut.en_core) v(iref) i(vref_pin) v(if_i) v(if_q)
 * cascode-gate stack, the start-up branch that stays on
 .save @q.xdut.xbias.xdcn.qnpn13g2[ic]
+* Drain current of the supply-side device of each branch that the start-up and
+* power-down circuits add, for the extra power with en high (measure/bias_start.py
+* lists them). The cores' devices are named xi.xhup in the schematic and xi_xhup
+* in a drawn core's merged netlist; both are saved, and the one that the run's
+* netlist holds is read.
+.save @n.xdut.xbias.xpcas.nsg13_hv_pmos[ids] @n.xdut.xbias.xptmr.nsg13_hv_pmos[ids] @n.xdut.xbias.xtdis.nsg13_hv_pmos[ids]
+.save @n.xdut.xbias.xthp.nsg13_hv_pmos[ids] @n.xdut.xbias.xecp.nsg13_hv_pmos[ids] @n.xdut.xbias.xinvp.nsg13_hv_pmos[ids]
+.save @n.xdut.xbias.xenfp.nsg13_hv_pmos[ids] @n.xdut.xbias.xnorp1.nsg13_hv_pmos[ids] @n.xdut.xbias.xdonp.nsg13_hv_pmos[ids]
+.save @n.xdut.xbias.xproff.nsg13_hv_pmos[ids] @n.xdut.xbias.xcollh.nsg13_hv_nmos[ids] @n.xdut.xbias.xcollp.nsg13_hv_nmos[ids]
+.save @n.xdut.xbias.xcasoff.nsg13_hv_nmos[ids] @n.xdut.xbias.xtmrr.nsg13_hv_nmos[ids] @n.xdut.xbias.xshunt.nsg13_hv_nmos[ids]
+.save @n.xdut.xbias.xvbh.nsg13_hv_nmos[ids] @n.xdut.xbias.xcth.nsg13_hv_nmos[ids] @n.xdut.xbias.xcqh.nsg13_hv_nmos[ids]
+.save @n.xdut.xbias.xtaph.nsg13_hv_nmos[ids] @n.xdut.xbias.xboostt.nsg13_hv_nmos[ids] @n.xdut.xbias.xboostb.nsg13_hv_nmos[ids]
+.save @n.xdut.xcore.xi.xinvp.nsg13_hv_pmos[ids] @n.xdut.xcore.xi.xlatep.nsg13_hv_pmos[ids] @n.xdut.xcore.xi.xgoff.nsg13_hv_pmos[ids]
+.save @n.xdut.xcore.xi.xhup.nsg13_hv_pmos[ids] @n.xdut.xcore.xi.xfup.nsg13_hv_pmos[ids] @n.xdut.xcore.xi.xhd.nsg13_hv_nmos[ids]
+.save @n.xdut.xcore.xi.xho.nsg13_hv_nmos[ids] @n.xdut.xcore.xi.xsinkp.nsg13_hv_nmos[ids] @n.xdut.xcore.xi.xsinkn.nsg13_hv_nmos[ids]
+.save @n.xdut.xcore.xi.xfcoff.nsg13_hv_nmos[ids] @n.xdut.xcore.xi_xinvp.nsg13_hv_pmos[ids] @n.xdut.xcore.xi_xlatep.nsg13_hv_pmos[ids]
+.save @n.xdut.xcore.xi_xgoff.nsg13_hv_pmos[ids] @n.xdut.xcore.xi_xhup.nsg13_hv_pmos[ids] @n.xdut.xcore.xi_xfup.nsg13_hv_pmos[ids]
+.save @n.xdut.xcore.xi_xhd.nsg13_hv_nmos[ids] @n.xdut.xcore.xi_xho.nsg13_hv_nmos[ids] @n.xdut.xcore.xi_xsinkp.nsg13_hv_nmos[ids]
+.save @n.xdut.xcore.xi_xsinkn.nsg13_hv_nmos[ids] @n.xdut.xcore.xi_xfcoff.nsg13_hv_nmos[ids] @n.xdut.xcore.xq.xinvp.nsg13_hv_pmos[ids]
+.save @n.xdut.xcore.xq.xlatep.nsg13_hv_pmos[ids] @n.xdut.xcore.xq.xgoff.nsg13_hv_pmos[ids] @n.xdut.xcore.xq.xhup.nsg13_hv_pmos[ids]
+.save @n.xdut.xcore.xq.xfup.nsg13_hv_pmos[ids] @n.xdut.xcore.xq.xhd.nsg13_hv_nmos[ids] @n.xdut.xcore.xq.xho.nsg13_hv_nmos[ids]
+.save @n.xdut.xcore.xq.xsinkp.nsg13_hv_nmos[ids] @n.xdut.xcore.xq.xsinkn.nsg13_hv_nmos[ids] @n.xdut.xcore.xq.xfcoff.nsg13_hv_nmos[ids]
+.save @n.xdut.xcore.xq_xinvp.nsg13_hv_pmos[ids] @n.xdut.xcore.xq_xlatep.nsg13_hv_pmos[ids] @n.xdut.xcore.xq_xgoff.nsg13_hv_pmos[ids]
+.save @n.xdut.xcore.xq_xhup.nsg13_hv_pmos[ids] @n.xdut.xcore.xq_xfup.nsg13_hv_pmos[ids] @n.xdut.xcore.xq_xhd.nsg13_hv_nmos[ids]
+.save @n.xdut.xcore.xq_xho.nsg13_hv_nmos[ids] @n.xdut.xcore.xq_xsinkp.nsg13_hv_nmos[ids] @n.xdut.xcore.xq_xsinkn.nsg13_hv_nmos[ids]
+.save @n.xdut.xcore.xq_xfcoff.nsg13_hv_nmos[ids]
 
 .control
 set filetype=binary

@@ -1,5 +1,6 @@
-"""Merge the parallel MOS fingers of a Magic-extracted netlist into one device each, and give each HBT's
-thermal node its starting guess."""
+"""Merge the parallel MOS fingers of a Magic-extracted netlist into one device each, give each HBT's
+thermal node its starting guess, and name each merged MOS after its schematic device where exactly one
+schematic device has its model, nodes, length and total width."""
 
 import argparse
 import os
@@ -22,6 +23,81 @@ THERMAL_NOTE = "* starting guess of zero temperature rise at each HBT's thermal 
 
 class MergeError(Exception):
     pass
+
+
+def schematic_lines(path):
+    """Logical lines of a schematic file: comments dropped, continuations joined."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            raw = handle.read().splitlines()
+    except OSError as error:
+        raise MergeError(f"cannot read {path}: {error.strerror}") from None
+    lines = []
+    for line in raw:
+        if line.lstrip().startswith("*"):
+            continue
+        line = line.split("$ ")[0].split(";")[0].rstrip()
+        if not line.strip():
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def schematic_devices(paths, top):
+    """Every MOS below subcircuit top of the schematic files, flattened as Magic names a drawn hierarchy:
+    (name, model, drain, gate, source, bulk, length, width), with xi's device xa and net n as xi_xa and
+    xi_n."""
+    cells = {}
+    current = None
+    for path in paths:
+        for line in schematic_lines(path):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = cells.setdefault(words[1].lower(), ([w.lower() for w in words[2:] if "=" not in w], []))
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and keyword.startswith("x"):
+                current[1].append([w for w in words if "=" not in w] + [w for w in words if "=" in w])
+    if top.lower() not in cells:
+        raise MergeError(f"the schematic has no subcircuit '{top}'")
+    devices = []
+
+    def expand(cell, prefix, mapping, trail):
+        ports, instances = cells[cell]
+        for words in instances:
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            model, nodes = nodes[-1], nodes[:-1]
+            actual = [mapping.get(node, prefix + node) for node in nodes]
+            name = prefix + words[0].lower()
+            if model in MOS_MODELS:
+                values = {word.split("=", 1)[0].lower(): word.split("=", 1)[1] for word in words if "=" in word}
+                if len(actual) != 4 or "w" not in values or "l" not in values:
+                    raise MergeError(f"schematic MOS {name} needs four nodes, w and l")
+                devices.append((name, model, *actual, number(values["l"]), number(values["w"])))
+            elif model in cells and model not in trail:
+                inner = dict(zip(cells[model][0], actual))
+                expand(model, name + "_", inner, trail + (model,))
+
+    expand(top.lower(), "", {port: port for port in cells[top.lower()][0]}, (top.lower(),))
+    return devices
+
+
+def device_key(model, drain, gate, source, bulk, length, width):
+    return (model.lower(), gate.lower(), bulk.lower(), tuple(sorted((drain.lower(), source.lower()))),
+            round(length * 1e9), round(width * 1e9))
+
+
+def schematic_names(devices):
+    """Schematic name of each device key that exactly one schematic MOS has."""
+    names = {}
+    for name, model, drain, gate, source, bulk, length, width in devices:
+        key = device_key(model, drain, gate, source, bulk, length, width)
+        names[key] = None if key in names else name
+    return {key: name for key, name in names.items() if name}
 
 
 def number(text):
@@ -52,9 +128,10 @@ def mos_fields(line, where):
     return words[0], nodes[0], nodes[1], nodes[2], nodes[3], nodes[4], values
 
 
-def merge_lines(lines, source="netlist"):
+def merge_lines(lines, source="netlist", schematic=None):
     """The netlist's lines with each group of parallel MOS fingers written as one device, and a nodeset of
-    zero temperature rise for each HBT before its subcircuit's .ends."""
+    zero temperature rise for each HBT before its subcircuit's .ends. With schematic (device key: name, for
+    the first subcircuit), each merged MOS whose key is there takes that name."""
     if any(line.lstrip().startswith("+") for line in lines):
         raise MergeError(f"{source}: continuation lines are not expected in Magic's netlist")
     output, groups, order, hbts = [], {}, [], []
@@ -72,8 +149,10 @@ def merge_lines(lines, source="netlist"):
         if keyword == ".ends":
             if not depth:
                 raise MergeError(f"{where}: .ends without .subckt")
+            names = (schematic or {}) if subcircuits == 1 else {}
+            taken = {line.split()[0].lower() for line in output if line and line.split()}
             for key in order:
-                output.extend(merged_device(groups[key]))
+                output.extend(merged_device(groups[key], names, taken))
             if hbts:
                 output.append(THERMAL_NOTE)
                 output.extend(".nodeset " + " ".join(f"v({name}.t)=0" for name in hbts[index:index + 8])
@@ -103,8 +182,9 @@ def merge_lines(lines, source="netlist"):
     return [line for line in output if line is not None]
 
 
-def merged_device(fingers):
-    """One MOS line for parallel fingers; areas and perimeters follow the node that they sit on."""
+def merged_device(fingers, names=None, taken=()):
+    """One MOS line for parallel fingers; areas and perimeters follow the node that they sit on. The device
+    takes its schematic name from names where its key is there and no other device has that name."""
     name, drain, gate, source, bulk, model, first = fingers[0]
     totals = {key: 0.0 for key in SUMMED}
     for _, finger_drain, _, _, _, _, values in fingers:
@@ -120,8 +200,13 @@ def merged_device(fingers):
     parameters = []
     for key, text in first.items():
         parameters.append(f"{key}={totals[key]:.6g}" if key in SUMMED else f"{key}={text}")
+    key = device_key(model, drain, gate, source, bulk, number(first["l"]), totals["w"])
+    named = (names or {}).get(key)
+    if named and named not in taken:
+        name = named
+        taken.add(named)
     device = " ".join([name, drain, gate, source, bulk, model] + parameters)
-    if len(fingers) == 1:
+    if len(fingers) == 1 and name == fingers[0][0]:
         return [device]
     return [f"* {len(fingers)} fingers: " + " ".join(finger[0] for finger in fingers), device]
 
@@ -142,13 +227,20 @@ def mos_width(lines):
     return totals
 
 
-def merge_file(source, target):
+def merge_file(source, target, schematic=()):
     try:
         with open(source, encoding="utf-8") as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise MergeError(f"cannot read {source}: {error.strerror}") from None
-    merged = merge_lines(lines, source)
+    names = None
+    if schematic:
+        top = next((line.split()[1] for line in lines if line.split() and line.split()[0].lower() == ".subckt"
+                    and len(line.split()) > 1), None)
+        if top is None:
+            raise MergeError(f"{source}: no subcircuit")
+        names = schematic_names(schematic_devices(schematic, top))
+    merged = merge_lines(lines, source, names)
     before, after = mos_width(lines), mos_width(merged)
     if before.keys() != after.keys() or any(abs(before[key] - after[key]) > 1e-12 for key in before):
         raise MergeError(f"{source}: MOS width changed in the merge ({before} against {after})")
@@ -164,11 +256,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", help="netlist written by signoff extract")
     parser.add_argument("target")
+    parser.add_argument("--schematic", nargs="+", default=(), help="the cell's schematic files, to name devices")
     arguments = parser.parse_args(argv)
     if os.path.exists(arguments.target):
         os.remove(arguments.target)
     try:
-        split, merged = merge_file(arguments.source, arguments.target)
+        split, merged = merge_file(arguments.source, arguments.target, arguments.schematic)
     except MergeError as error:
         print(f"merge_fingers: error: {error}", file=sys.stderr)
         return 1

@@ -16,6 +16,18 @@ EN_FALL_AGAIN = 1200e-9
 SUPPLY_BACK = 2200e-9
 STOP = 2500e-9
 STACK_PROBE = "i(@q.xdut.xbias.xdcn.qnpn13g2[ic])"
+MOS_CELLS = ("sg13_hv_nmos", "sg13_hv_pmos")
+# The supply-side device of each branch that the start-up and power-down circuits add, by its schematic
+# name: each gate's PMOS (its NMOS carries the same current), each hold, switch and pull-up. With en high
+# only the cascode-gate stack (xpcas), the copy's hold (xcollh, fed through the replica) and each core's
+# pull-up on its sinks' gate (xhup) conduct; the rest add their leakage.
+START_UP_BRANCHES = (
+    [f"xbias.{name}" for name in ("xpcas", "xptmr", "xtdis", "xthp", "xecp", "xinvp", "xenfp", "xnorp1",
+                                  "xdonp", "xproff", "xcollh", "xcollp", "xcasoff", "xtmrr", "xshunt", "xvbh",
+                                  "xcth", "xcqh", "xtaph", "xboostt", "xboostb")]
+    + [f"xcore.{core}.{name}" for core in ("xi", "xq")
+       for name in ("xinvp", "xlatep", "xgoff", "xhup", "xfup", "xhd", "xho", "xsinkp", "xsinkn", "xfcoff")]
+)
 # the last 100 ns of each state, ending 10 ns before the next event. The taps drain
 # for about 500 ns after en falls, so the first power-down window is read while they
 # still do; the second is read after 690 ns, settled.
@@ -35,6 +47,22 @@ def first_rise(time, signal, level, after, before):
     return float(time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i]))
 
 
+def branch_probes(mos):
+    """Drain-current vector of each start-up branch's device, under the name that the run's netlist gives it:
+    xdut.xcore.xi.xhup in the schematic, xdut.xcore.xi_xhup in a drawn core's merged netlist."""
+    by_path = {device.path: device.cell for device in mos}
+    probes = []
+    for branch in START_UP_BRANCHES:
+        schematic = "xdut." + branch
+        drawn = "xdut." + branch.replace(".xi.", ".xi_").replace(".xq.", ".xq_")
+        found = [path for path in dict.fromkeys((schematic, drawn)) if path in by_path]
+        if len(found) != 1:
+            raise MeasureError(f"the run netlist has no MOS {schematic} (nor {drawn}): cannot add up the "
+                               "start-up branches")
+        probes.append(f"i(@n.{found[0]}.n{by_path[found[0]]}[ids])")
+    return probes
+
+
 def measure(folder):
     plot = rawfile.read_plot(run_file(folder, "bias_start.raw"), "transient")
     time = plot.scale
@@ -45,7 +73,8 @@ def measure(folder):
     core_enable = vector(plot, "v(xdut.en_core)")
     half = 0.5 * float(np.max(supply))
 
-    figures = {"vce_max_v": vce_max(plot, netlist.flatten(netlist.run_netlists(folder)))}
+    paths = netlist.run_netlists(folder)
+    figures = {"vce_max_v": vce_max(plot, netlist.flatten(paths))}
 
     # supply current in each settled state
     figures["pd_current_ua"] = analysis.average(time, current, *POWER_DOWN_NO_REFERENCE) * 1e6
@@ -54,10 +83,13 @@ def measure(folder):
     figures["pd_current_ref_on_ua"] = analysis.average(time, current, *POWER_DOWN) * 1e6
     figures["reference_lost_current_ma"] = analysis.average(time, current, *REFERENCE_LOST) * 1e3
 
-    # The cascode-gate stack is the one start-up and power-down branch that
-    # conducts once the cores run.
+    # Extra power: the sum of every branch that the start-up and power-down circuits add, each read at its
+    # supply-side device, times the supply. The cascode-gate stack alone is printed beside it.
+    branches = sum(abs(analysis.average(time, vector(plot, probe), *ON))
+                   for probe in branch_probes(netlist.flatten(paths, cells=MOS_CELLS)))
     stack = analysis.average(time, vector(plot, STACK_PROBE), *ON)
-    figures["extra_power_mw"] = analysis.average(time, supply, *ON) * stack * 1e3
+    figures["extra_power_mw"] = analysis.average(time, supply, *ON) * branches * 1e3
+    figures["stack_power_mw"] = analysis.average(time, supply, *ON) * stack * 1e3
     figures["on_current_ma"] = analysis.average(time, current, *ON) * 1e3
 
     # pins in power-down with the reference still on

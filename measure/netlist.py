@@ -19,7 +19,7 @@ class Subcircuit:
 
 
 class Device:
-    """A leaf instance of the flattened netlist (an HBT)."""
+    """A leaf instance of the flattened netlist (an HBT, or a MOS where asked for)."""
 
     def __init__(self, path, cell, nodes):
         self.path = path
@@ -162,8 +162,9 @@ def parse(paths, skip=()):
     return subcircuits, top, global_nodes
 
 
-def flatten(paths, skip=(), flat_cells=()):
-    """Return every HBT instance of the netlist with ngspice's flattened node names.
+def flatten(paths, skip=(), flat_cells=(), cells=HBT_CELLS):
+    """Return every instance of the leaf cells (by default the HBTs) of the netlist with ngspice's
+    flattened node names.
 
     Include files whose base name is in skip are left out. Below an instance of a cell in
     flat_cells the names are those of its extracted netlist, where x1/n becomes x1_n.
@@ -182,7 +183,7 @@ def flatten(paths, skip=(), flat_cells=()):
         for name, nodes, cell in instances:
             path = prefix + name
             actual = [node_name(node, prefix, mapping) for node in nodes]
-            if cell in HBT_CELLS:
+            if cell in cells:
                 devices.append(Device(path, cell, actual))
                 continue
             definition = subcircuits.get(cell)

@@ -1,9 +1,10 @@
-"""Start-up record with the LO on: HBT voltages through the supply ramps and the enable's edges at +1 dBm.
+"""Hold states and supply sags with the LO on, at the five corners: the largest HBT voltage in each state at +1 dBm.
 
 Usage: python3 runs/start_lo.py > runs/start_lo.md
-Inside signoff, at one corner: python3 runs/start_lo.py corner
+Inside signoff, one run at one corner: python3 runs/start_lo.py corner RUN
 """
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -23,25 +24,40 @@ from runs import record  # noqa: E402
 
 NAME = "start_lo"
 CORNERS = record.CORNERS
-MINUTES = 60
+MINUTES = 180
 PLO = 1
-LO_SKEW_DB = 3
 CELL_FILES = ("iq_core.sp", "mixer_core.sp", "bias.sp")
-# the 2 ns ramp, en falling at 300 ns and rising at 600 ns; the 20 ns ramp alone
-RUNS = {"ramp_2ns": (700e-9, None), "ramp_20ns": (300e-9, 20e-9)}
-PHASES = {"ramp_2ns": ((0, 300e-9), (300e-9, 600e-9), (600e-9, 700e-9)), "ramp_20ns": ((0, 300e-9),)}
+# The hold states of benches/hold_lo.sp in a long window: the reference is lost at 10 ns, en falls at
+# 310 ns and the run stops at 610 ns. The sags of benches/supply_sag.sp with the LO on, at the skew that
+# gives the higher hold figure in CI (3 dB of loss on the I port).
+EN_FALL = 310e-9
+HOLD_STOP = 610e-9
+SAG_STOP = 2850e-9
+RUNS = {
+    "hold_m3": ("hold_lo", -3),
+    "hold_p3": ("hold_lo", 3),
+    "sags_p3": ("supply_sag", 3),
+}
+# (state, start, end) of each run, s; the last 20 ns of each hold state is its settled level
+PHASES = {
+    "hold_lo": (("running", 5e-9, 10e-9), ("reference lost", 10e-9, EN_FALL), ("power-down", EN_FALL, HOLD_STOP)),
+    "supply_sag": (("1 ns ramp", 0.0, 300e-9), ("en glitch", 300e-9, 600e-9), ("sag to 2.1 V", 600e-9, 1050e-9),
+                   ("sag to 1.9 V", 1050e-9, 1500e-9), ("sag to 1.6 V", 1500e-9, 1950e-9),
+                   ("sag to 1.2 V", 1950e-9, 2400e-9), ("loss of supply", 2400e-9, SAG_STOP)),
+}
+SETTLED = {"hold_lo": (("reference lost", EN_FALL - 20e-9, EN_FALL), ("power-down", HOLD_STOP - 20e-9, HOLD_STOP))}
 
 
-def substitute(pattern, replacement, text):
+def substitute(pattern, replacement, text, deck):
     changed, count = re.subn(pattern, lambda _: replacement, text, flags=re.M)
     if count != 1:
-        raise MeasureError(f"benches/bias_start.sp no longer has one line matching '{pattern}'")
+        raise MeasureError(f"benches/{deck}.sp no longer has one line matching '{pattern}'")
     return changed
 
 
-def body(stop, ramp):
-    """benches/bias_start.sp with the LO on, the 3 ps step of conv, and the supply ramp stretched if asked."""
-    text = (ROOT / "benches/bias_start.sp").read_text().split("\n", 1)[1]
+def deck_text(deck):
+    """The bench's deck without its title and cell includes, the other includes made absolute."""
+    text = (ROOT / f"benches/{deck}.sp").read_text().split("\n", 1)[1]
     lines = []
     for line in text.splitlines():
         if line.startswith(".include"):
@@ -53,27 +69,38 @@ def body(stop, ramp):
         if line.strip() == ".end":
             continue
         lines.append(line)
-    text = "\n".join(lines)
-    amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (PLO / 10))
-    text = substitute(r"^rlo lo 0 50$", f"blo lo_open 0 v = {amplitude:.6g}*sin(2*pi*5.76e9*time)*min(time/5e-9, 1)\n"
-                      "rlo lo_open lo 50", text)
-    text = substitute(r"^xdut rf lo if_i if_q iref en vdd 0 wasiq$",
-                      f"xdut rf lo if_i if_q iref en vdd 0 wasiq loss_cpl_db={max(LO_SKEW_DB, 0)} "
-                      f"loss_thru_db={max(-LO_SKEW_DB, 0)}", text)
-    text = substitute(r"^\.tran .*$", f".tran 3p {stop:g} 0 3p", text)
-    if ramp is not None:
-        rounded = f"0 0 {0.1 * ramp:g} {{0.05*vdd}} {0.9 * ramp:g} {{0.95*vdd}} {ramp:g} {{vdd}}"
-        text = text.replace("0 0 0.2n {0.05*vdd} 1.8n {0.95*vdd} 2n {vdd}", rounded)
-        text = text.replace("pwl(0 0 2n {iref_open}", f"pwl(0 0 {ramp:g} {{iref_open}}")
-        if rounded not in text:
-            raise MeasureError("benches/bias_start.sp no longer has the rounded 2 ns ramp")
-    return text.replace("write bias_start.raw", "write start_lo.raw")
+    return "\n".join(lines)
+
+
+def body(run):
+    """The deck of one run: hold_lo with its hold states stretched, or supply_sag with the LO at +1 dBm."""
+    deck, skew = RUNS[run]
+    text = deck_text(deck)
+    if deck == "hold_lo":
+        text = substitute(r"^\.param plo=.*$", f".param plo={PLO}", text, deck)
+        text = substitute(r"^\.param lo_skew_db=.*$", f".param lo_skew_db={skew}", text, deck)
+        text = substitute(r"^ven en_drive 0 dc \{vdd\} pwl\(0 \{vdd\} 60n \{vdd\} 62n 0\)$",
+                          f"ven en_drive 0 dc {{vdd}} pwl(0 {{vdd}} {EN_FALL * 1e9:g}n {{vdd}} "
+                          f"{EN_FALL * 1e9 + 2:g}n 0)", text, deck)
+        text = substitute(r"^\.tran .*$", f".tran 10p {HOLD_STOP * 1e9:g}n 0 10p", text, deck)
+    else:
+        amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (PLO / 10))
+        text = substitute(r"^rlo lo 0 50$", f"blo lo_open 0 v = {amplitude:.6g}*sin(2*pi*5.76e9*time)*min(time/5e-9, 1)\n"
+                          "rlo lo_open lo 50", text, deck)
+        text = substitute(r"^xdut rf lo if_i if_q iref en vdd 0 wasiq$",
+                          f"xdut rf lo if_i if_q iref en vdd 0 wasiq loss_cpl_db={max(skew, 0)} "
+                          f"loss_thru_db={max(-skew, 0)}", text, deck)
+        # the hold bench's step with the LO on: 17 points a LO cycle
+        text = substitute(r"^\.tran .*$", f".tran 10p {SAG_STOP * 1e9:g}n 0 10p", text, deck)
+    return text.replace(f"write {deck}.raw", f"write {run}.raw")
 
 
 def worst(plot, devices, start, stop):
     """Largest collector-emitter voltage between start and stop, with the instance that holds it."""
     time_axis = plot.scale
     inside = (time_axis >= start) & (time_axis <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no sample from {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
     zero = np.zeros_like(time_axis)
     best = (-np.inf, "", 0.0)
     for device in devices:
@@ -89,25 +116,36 @@ def worst(plot, devices, start, stop):
     return best
 
 
-def corner():
+def corner(run):
     setting = spice.environment()
     folder, header, cells = setting["folder"], setting["header"], setting["netlist"]
-    result = {"folder": os.path.relpath(folder, ROOT), "view": record.core_view(cells), "runs": {}}
-    for name, (stop, ramp) in RUNS.items():
-        began = time.monotonic()
-        spice.run(folder, name, body(stop, ramp), header, cells)
-        plot = spice.plot(folder, "start_lo.raw", "tran")
-        devices = netlist.flatten([os.path.join(folder, f"{name}.sp")])
-        phases = [worst(plot, devices, start, stop_phase) for start, stop_phase in PHASES[name]]
-        result["runs"][name] = {"phases": phases, "seconds": time.monotonic() - began}
+    deck = RUNS[run][0]
+    result = {"folder": os.path.relpath(folder, ROOT), "view": record.core_view(cells)}
+    began = time.monotonic()
+    spice.run(folder, run, body(run), header, cells)
+    plot = spice.plot(folder, f"{run}.raw", "tran")
+    stop = HOLD_STOP if deck == "hold_lo" else SAG_STOP
+    if plot.scale[-1] < stop * 0.999:
+        raise MeasureError(f"{run} stops at {plot.scale[-1] * 1e9:.0f} ns, before {stop * 1e9:.0f} ns")
+    devices = netlist.flatten([os.path.join(folder, f"{run}.sp")])
+    result["phases"] = [(state, *worst(plot, devices, start, end)) for state, start, end in PHASES[deck]]
+    result["settled"] = [(state, *worst(plot, devices, start, end)) for state, start, end in SETTLED.get(deck, ())]
+    with open(os.path.join(folder, "cpu.log")) as handle:
+        result["cpu_seconds"] = float(handle.read().split()[-1])
+    result["seconds"] = time.monotonic() - began
     record.write_result(folder, result)
     return 0
 
 
+def cell(entry):
+    state, value, path, at = entry
+    return f"{value:.3f} V ({path}, {at * 1e9:.1f} ns)"
+
+
 def main():
-    if sys.argv[1:] == ["corner"]:
+    if len(sys.argv) == 3 and sys.argv[1] == "corner" and sys.argv[2] in RUNS:
         try:
-            return corner()
+            return corner(sys.argv[2])
         except (MeasureError, spice.SimulationError, RawFileError) as error:
             print(f"start_lo: error: {error}", file=sys.stderr)
             return 1
@@ -116,31 +154,57 @@ def main():
 
     made = record.commit()
     began = time.monotonic()
-    found = record.run_corners(NAME, "python3 runs/start_lo.py corner", CORNERS, jobs=3, minutes=MINUTES)
+    # the sags first, the longest runs, then the hold runs on the cores that are left
+    tasks = [(run, corner_name) for run in ("sags_p3", "hold_p3", "hold_m3") for corner_name in CORNERS]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(tasks), os.cpu_count() or 1)) as pool:
+        futures = {task: pool.submit(record.run_corner, f"{NAME}_{task[0]}",
+                                     f"python3 runs/start_lo.py corner {task[0]}", task[1], MINUTES)
+                   for task in tasks}
+        found = {task: future.result() for task, future in futures.items()}
     minutes = (time.monotonic() - began) / 60
+    cpu = sum(result["cpu_seconds"] for result in found.values()) / 60
 
-    print("# Start-up with the LO on\n")
-    print(f"Made by `make start-lo` (python3 runs/start_lo.py) on {made}, in {minutes:.0f} minutes of wall "
-          "time, three corners at a time. The deck is benches/bias_start.sp with the LO at "
-          f"{PLO:+d} dBm and {LO_SKEW_DB} dB of loss on the I port, so the Q quad takes the largest swing, and "
-          "with the conv bench's 3 ps step. The first run ramps the supply in 2 ns and stops at 700 ns, after "
-          "en has fallen at 300 ns and risen at 600 ns. The second ramps it in 20 ns, with rounded ends, and "
-          "stops at 300 ns. Each figure is the largest collector-emitter voltage of any HBT in the deck over "
-          "that part of the run, with the instance and the time. The cells are the drawn and extracted "
-          "iq_core and bias.\n")
-    print("| corner | 2 ns ramp to 300 ns | power-down, 300 to 600 ns | wake-up, 600 to 700 ns | 20 ns ramp to 300 ns |")
-    print("|---|---|---|---|---|")
-    overall = (-np.inf, "", 0.0, "")
+    print("# Hold states and supply sags with the LO on\n")
+    print(f"Made by `make start-lo` (python3 runs/start_lo.py) on {made}, in {minutes:.0f} minutes of wall time "
+          f"and {cpu:.0f} CPU-minutes of ngspice, all runs side by side. The LO is at {PLO:+d} dBm at 5.76 GHz. "
+          "The cells are the drawn and extracted iq_core and bias, with their merged netlists. Each figure is the "
+          "largest collector-emitter voltage of any HBT in the deck over that state, with the instance and the "
+          "time. Every run is at ngspice's default gmin, as the benches are.\n")
+    print(f"The hold runs are benches/hold_lo.sp in a longer window: the macro runs, the reference is lost at "
+          f"10 ns with en high, and en falls at {EN_FALL * 1e9:.0f} ns; the run stops at {HOLD_STOP * 1e9:.0f} ns. "
+          "Skew -3 puts 3 dB of loss on the Q port, +3 on the I port. The settled columns are the last 20 ns of "
+          "each hold state.\n")
+    print("| corner | skew | running | reference lost | power-down | reference lost, settled | power-down, settled |")
+    print("|---|---|---|---|---|---|---|")
+    overall = (-np.inf, "", 0.0, "", "")
     for corner_name in CORNERS:
-        phases = found[corner_name]["runs"]["ramp_2ns"]["phases"] + found[corner_name]["runs"]["ramp_20ns"]["phases"]
-        cells = [f"{value:.3f} V ({path}, {at * 1e9:.1f} ns)" for value, path, at in phases]
-        print(f"| {corner_name} | " + " | ".join(cells) + " |")
-        for value, path, at in phases:
+        for run, skew in (("hold_m3", "-3 dB"), ("hold_p3", "+3 dB")):
+            result = found[(run, corner_name)]
+            entries = result["phases"] + result["settled"]
+            print(f"| {corner_name} | {skew} | " + " | ".join(cell(entry) for entry in entries) + " |")
+            for state, value, path, at in result["phases"]:
+                if value > overall[0]:
+                    overall = (value, path, at, corner_name, f"{run}, {state}")
+    print(f"\nThe sag runs are benches/supply_sag.sp with the LO at {PLO:+d} dBm and 3 dB of loss on the I port, "
+          "at the bench's states and times: the supply comes up in 1 ns, en pulses low for 5 ns at 300 ns, and "
+          "from 600 ns the supply sags every 450 ns to 2.1, 1.9, 1.6, 1.2 and 0 V for 200 ns, with 1 ns edges, "
+          "en high. The step is held at 10 ps, as in the hold bench.\n")
+    states = [state for state, _, _ in PHASES["supply_sag"]]
+    print("| corner | " + " | ".join(states) + " |")
+    print("|---|" + "---|" * len(states))
+    for corner_name in CORNERS:
+        result = found[("sags_p3", corner_name)]
+        print(f"| {corner_name} | " + " | ".join(cell(entry) for entry in result["phases"]) + " |")
+        for state, value, path, at in result["phases"]:
             if value > overall[0]:
-                overall = (value, path, at, corner_name)
-    print(f"\nThe largest is {overall[0]:.3f} V at {overall[3]} ({overall[1]}, {overall[2] * 1e9:.1f} ns), "
-          "against the specification's 1.5 V.\n")
-    print("Run folders: " + ", ".join(found[corner_name]["folder"] for corner_name in CORNERS) + ".")
+                overall = (value, path, at, corner_name, f"sags_p3, {state}")
+    print(f"\nThe largest is {overall[0]:.3f} V at {overall[3]} ({overall[4]}: {overall[1]}, "
+          f"{overall[2] * 1e9:.1f} ns), against the project's 1.4 V and the specification's 1.5 V.\n")
+    print("Not in this record: the 2 and 20 ns supply ramps and en's rising edge at +1 dBm, and any LO level "
+          "above +1 dBm.\n")
+    print("CPU seconds of each run: " + ", ".join(
+        f"{run} at {corner_name} {found[(run, corner_name)]['cpu_seconds']:.0f}" for run, corner_name in tasks) + ".\n")
+    print("Run folders: " + ", ".join(found[task]["folder"] for task in tasks) + ".")
     return 0
 
 

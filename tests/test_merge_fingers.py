@@ -152,3 +152,53 @@ def test_command_removes_an_old_output_on_failure(tmp_path, capsys):
     assert merge_fingers.main([os.path.join(CASES, "truncated.spice"), str(target)]) == 1
     assert not target.exists()
     assert "error" in capsys.readouterr().err
+
+
+def named_devices(tmp_path):
+    target = tmp_path / "merged.spice"
+    merge_fingers.merge_file(os.path.join(CASES, "named.spice"), str(target),
+                             [os.path.join(CASES, "named_schematic.sp")])
+    return {line.split()[0]: line.split() for line in target.read_text().splitlines()
+            if line.split() and line.split()[0][0] in "Xx"}
+
+
+def test_merged_devices_take_their_schematic_names(tmp_path):
+    devices = named_devices(tmp_path)
+    # xi's xa drawn as two fingers, xq's as one: each named as Magic names the hierarchy
+    assert devices["xi_xa"][1:6] == ["xi_n", "in", "gnd", "gnd", "sg13_hv_nmos"]
+    assert parameters(devices["xi_xa"])["w"] == pytest.approx(2e-6)
+    assert devices["xq_xa"][1:3] == ["xq_n", "in"]
+    # a device on continuation lines in the schematic
+    assert devices["xlong"][1:3] == ["mid", "out"]
+    assert not {"X1", "X2", "X3", "X6"} & devices.keys()
+
+
+def test_devices_without_one_schematic_match_keep_magic_names(tmp_path):
+    devices = named_devices(tmp_path)
+    # two schematic devices with the same nodes and size, and one of another width
+    assert "X4" in devices and "X5" in devices
+    assert not {"xtwin1", "xtwin2", "xwide"} & devices.keys()
+
+
+def test_a_schematic_without_the_cell_fails(tmp_path):
+    with pytest.raises(merge_fingers.MergeError, match="no subcircuit 'pair'"):
+        merge_fingers.merge_file(os.path.join(CASES, "fingers.spice"), str(tmp_path / "merged.spice"),
+                                 [os.path.join(CASES, "named_schematic.sp")])
+    assert not (tmp_path / "merged.spice").exists()
+
+
+@pytest.mark.parametrize("cell, schematic", [
+    ("iq_core", ["ip/iq_core.sp", "ip/mixer_core.sp"]),
+    ("bias", ["ip/bias.sp"]),
+])
+def test_drawn_cells_name_every_schematic_mos(cell, schematic, tmp_path):
+    source = os.path.join(ROOT, "build", "extracted", f"{cell}.spice")
+    if not os.path.isfile(source):
+        pytest.fail(f"{source} is missing: run make build first")
+    target = tmp_path / "merged.spice"
+    merge_fingers.merge_file(source, str(target), [os.path.join(ROOT, path) for path in schematic])
+    names = {words[0] for words in merge_fingers.mos_lines(target.read_text().splitlines())}
+    wanted = {device[0] for device in merge_fingers.schematic_devices(
+        [os.path.join(ROOT, path) for path in schematic], cell)}
+    # every schematic MOS is found by its nodes and size; the rest are dummies
+    assert wanted <= names
