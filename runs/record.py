@@ -15,7 +15,7 @@ from measure.common import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-KEPT = ("[library]", "[[cell]]", "[models]", "[spice]")
+KEPT = ("[vars]", "[library]", "[[cell]]", "[models]", "[spice]")
 
 
 def blocks(text):
