@@ -82,14 +82,21 @@ def commit():
 
 
 def core_view(netlist):
-    """The comment above iq_core in the cell netlist, failing unless it is the extracted core."""
+    """The comment above iq_core in the cell netlist that says how it was extracted, failing unless the
+    comment lines just above the subcircuit name the extracted core."""
     with open(netlist) as handle:
         lines = handle.read().splitlines()
-    for previous, line in zip([""] + lines, lines):
+    for number, line in enumerate(lines):
         if line.lower().startswith(".subckt iq_core "):
-            if "extracted" not in previous:
-                raise MeasureError(f"iq_core in {netlist} is not the extracted core ({previous or 'no comment'})")
-            return previous.lstrip("* ")
+            comments = []
+            for previous in reversed(lines[:number]):
+                if not previous.startswith("*"):
+                    break
+                comments.append(previous.lstrip("* "))
+            for comment in comments:
+                if "extracted" in comment:
+                    return comment
+            raise MeasureError(f"iq_core in {netlist} is not the extracted core ({'; '.join(comments) or 'no comment'})")
     raise MeasureError(f"no iq_core in {netlist}")
 
 
