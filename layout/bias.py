@@ -1,93 +1,29 @@
 # bias layout: mirrors, load replica, divider, start-up timer and power-down, run by `make layout`
 import os
+import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import Drawing  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OUTPUT = os.path.join(ROOT, "build", "gds", "bias.gds")
-KIT_CELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
-
-# A failed run must leave no GDS behind for signoff to pick up.
-if os.path.exists(OUTPUT):
-    os.remove(OUTPUT)
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0),
-    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
-    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
-}
-METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
-VIAS = ["v1", "v2", "v3", "v4", "tv1"]
-
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("bias")
-index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+drawing = Drawing("bias", os.path.join(ROOT, "build", "gds", "bias.gds"))
+top, rect, wire, via, label, pcell = drawing.top, drawing.rect, drawing.wire, drawing.via, drawing.label, drawing.pcell
 
 
-# drawing helpers, in um
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
+# drawing helpers of this cell, in um
 
 def um(value):
     return f"{round(value, 4):g}u"
 
 
-def rect(layer, x1, y1, x2, y2):
-    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(index[layer]).insert(box)
-
-
-def wire(layer, points, width=0.3):
-    half = width / 2
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
-
-def via(x, y, low, high, pad=0.39):
-    for level in range(METALS.index(low), METALS.index(high)):
-        if VIAS[level] == "tv1":
-            rect("tv1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-            rect("m5", x - 0.35, y - 0.35, x + 0.35, y + 0.35)
-            rect("tm1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
-            continue
-        rect(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        for metal in (METALS[level], METALS[level + 1]):
-            if metal != "tm1":
-                rect(metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
-
-
-def label(layer, text, x, y):
-    number = LAYERS[layer][0]
-    top.shapes(layout.layer(number, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-
-
 def place(cell, x, y, f=1):
     rotation = db.DTrans.R0 if f > 0 else db.DTrans.M0
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(db.DTrans(rotation, db.DVector(x, y)))))
+    drawing.insert(cell, db.DCplxTrans(db.DTrans(rotation, db.DVector(x, y))))
 
 
-pcells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        cell = layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"SG13_dev has no PCell {name}: is KLAYOUT_PATH set to the kit's klayout folder?")
-        pcells[key] = cell
-    return pcells[key]
-
-
-kit = db.Layout()
-kit.read(KIT_CELLS)
-npn_cell = layout.create_cell("npn13G2")
-npn_cell.copy_tree(kit.cell("npn13G2"))
+npn_cell = drawing.kit_cell("npn13G2")
 
 
 # floorplan
@@ -449,4 +385,4 @@ for name in NAMES:
 
 box = top.dbbox()
 print(f"bias: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
-layout.write(OUTPUT)
+drawing.write()

@@ -1,83 +1,29 @@
 # iq_core layout: both mixer cores around one shared CB array, run by `make layout`
 import os
+import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import Drawing  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OUTPUT = os.path.join(ROOT, "build", "gds", "iq_core.gds")
-KIT_CELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
-
-# A failed run must leave no GDS behind for signoff to pick up.
-if os.path.exists(OUTPUT):
-    os.remove(OUTPUT)
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-
-LAYERS = {
-    "activ": (1, 0), "psd": (14, 0), "tgo": (44, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
-    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
-}
-METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
-VIAS = ["v1", "v2", "v3", "v4", "tv1"]
-
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("iq_core")
-index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+drawing = Drawing("iq_core", os.path.join(ROOT, "build", "gds", "iq_core.gds"))
+rect, wire, via, label, pcell = drawing.rect, drawing.wire, drawing.via, drawing.label, drawing.pcell
 
 
 # drawing helpers, in um; s = -1 draws the I side (x < 0), s = +1 the Q side
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(index[layer]).insert(box)
-
-
 def side_rect(layer, s, u1, y1, u2, y2):
     rect(layer, s * u1, y1, s * u2, y2)
-
-
-def wire(layer, points, width=0.3):
-    """A Manhattan wire through (x, y) points, squared off half a width past each end."""
-    half = width / 2
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
 def side_wire(layer, s, points, width=0.3):
     wire(layer, [(s * u, y) for u, y in points], width)
 
 
-def via(x, y, low, high, pad=0.39):
-    """A stack of single vias from metal low to metal high, with square landing pads.
-
-    pad sizes the end pads; the pads in between keep 0.39 um for the minimum metal area.
-    """
-    for level in range(METALS.index(low), METALS.index(high)):
-        if VIAS[level] == "tv1":
-            rect("tv1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-            rect("m5", x - 0.35, y - 0.35, x + 0.35, y + 0.35)
-            rect("tm1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
-            continue
-        rect(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        for metal in (METALS[level], METALS[level + 1]):
-            size = pad if metal in (low, high) else max(pad, 0.39)
-            if metal != "tm1":
-                rect(metal, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
 def side_via(s, u, y, low, high, pad=0.39):
     via(s * u, y, low, high, pad)
-
-
-def label(layer, text, x, y):
-    number = LAYERS[layer][0]
-    top.shapes(layout.layer(number, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
 def placement(s, u, y, flip=False, turn=False):
@@ -92,20 +38,7 @@ def placement(s, u, y, flip=False, turn=False):
 
 
 def place(cell, s, u, y, flip=False, turn=False):
-    top.insert(db.DCellInstArray(cell.cell_index(), placement(s, u, y, flip, turn)))
-
-
-pcells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        cell = layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"SG13_dev has no PCell {name}: is KLAYOUT_PATH set to the kit's klayout folder?")
-        pcells[key] = cell
-    return pcells[key]
+    drawing.insert(cell, placement(s, u, y, flip, turn))
 
 
 # thick-oxide MOS from the kit's PCells
@@ -144,10 +77,7 @@ def poly_contact(s, u, y, width=0.34, height=0.5):
 
 # kit npn13G2, copied from the fixed cells of the PDK
 
-kit = db.Layout()
-kit.read(KIT_CELLS)
-npn = layout.create_cell("npn13G2")
-npn.copy_tree(kit.cell("npn13G2"))
+npn = drawing.kit_cell("npn13G2")
 
 # npn13G2 geometry about its origin: the emitter (Metal2 pad) sits at the origin
 COLLECTOR_Y = 1.14
@@ -719,4 +649,4 @@ draw_core(-1, ("lo_ip", "lo_in"), "if_i")
 draw_core(1, ("lo_qp", "lo_qn"), "if_q")
 label("m1", "gnd", -SPINE, 0)
 
-layout.write(OUTPUT)
+drawing.write()
