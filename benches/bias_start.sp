@@ -12,8 +12,8 @@ wasiq start-up, enable edges, power-down and loss of the reference, LO off
 * The supply comes up in 2 ns, with rounded ends, and the enable tied to it
 * through 1 kohm. en falls at 300 ns and rises at 600 ns, each edge 2 ns
 * long as from a CMOS driver. The reference is removed at 900 ns with en
-* high, and en falls again at 1200 ns; the power-down current is read once
-* the taps have drained, 700 ns later. The supply then falls in 20 ns at
+* high, and en falls again at 1200 ns; the power-down current is read 690 to
+* 790 ns later, while the taps still drain. The supply then falls in 20 ns at
 * 2000 ns and comes back in 20 ns at 2200 ns, the reference and en with it.
 * The DC values are the operating point that the reference is trimmed at.
 vsupply vdd 0 dc {vdd} pwl(0 0 0.2n {0.05*vdd} 1.8n {0.95*vdd} 2n {vdd} 2000n {vdd} 2020n 0 2200n 0 2220n {vdd})

@@ -30,7 +30,8 @@ START_UP_BRANCHES = (
 )
 # the last 100 ns of each state, ending 10 ns before the next event. The taps drain
 # for about 500 ns after en falls, so the first power-down window is read while they
-# still do; the second is read after 690 ns, settled.
+# still do; the second is read from 690 ns, when the current still falls by more than
+# half of itself a 100 ns, so it reads high of the settled figure.
 ON = (190e-9, 290e-9)
 POWER_DOWN = (490e-9, 590e-9)
 REFERENCE_LOST = (1090e-9, 1190e-9)
@@ -76,9 +77,9 @@ def measure(folder):
     paths = netlist.run_netlists(folder)
     figures = {"vce_max_v": vce_max(plot, netlist.flatten(paths))}
 
-    # supply current in each settled state
+    # supply current in each hold state
     figures["pd_current_ua"] = analysis.average(time, current, *POWER_DOWN_NO_REFERENCE) * 1e6
-    # how far the settled figure still moves: the previous 100 ns against it
+    # how far the power-down figure still moves: the previous 100 ns against it
     figures["pd_current_drift_ua"] = analysis.average(time, current, *BEFORE_SETTLED) * 1e6 - figures["pd_current_ua"]
     figures["pd_current_ref_on_ua"] = analysis.average(time, current, *POWER_DOWN) * 1e6
     figures["reference_lost_current_ma"] = analysis.average(time, current, *REFERENCE_LOST) * 1e3

@@ -114,7 +114,7 @@ The phase order matters to the receiver that follows. With if_q inverted, the im
 | lo_transformer | ip/lo_transformer.sp | model: 2:3 center-tapped transformer, k = 0.75, Q = 12, tuned and loaded |
 | wasiq_core (model) | model/wasiq_core.va, model/characterise.py | Verilog-A model of one mixer core, characterised on the drawn core at each corner |
 
-The benches are plain ngspice decks in benches/. conv, s11, ifbw, ifloop and noise carry the locked rows, and the model bench (model/bench.py, a command that signoff runs at every corner) carries the two model rows and the project's model row at tt. Three benches run only in signoff/bias.toml, at ngspice's default gmin, so that the hold states rest on the circuits' own holds. bias_start carries the locked row bias_vce and the project's rows on start-up voltages, power-down current and extra power: it ramps the supply in 2 and 20 ns, toggles en both ways and removes the reference with en high, with the LO off, and reads the power-down current 690 ns after en falls, once the taps have drained. supply_sag ramps the supply in 1 ns, pulses en low for 5 ns and lets the supply sag to 2.1, 1.9, 1.6, 1.2 and 0 V for 200 ns each with 1 ns returns, en high and the LO off. hold_lo runs the macro at +1 dBm LO with 3 dB of loss on either port, removes the reference and then lets en fall, at ff_cold and ff_hot. Each of them holds every HBT at 1.4 V, 0.1 V inside the specification's limit. wake carries the wake-up row: it lets en rise at -4 dBm LO and tracks each channel's gain over sliding 25 ns windows. conv also carries the project's row on the reference current at the pin. balun, coupler and lo_match are small AC checks of the passive models, and lo_match carries the project's own row on the transformer primary's reflection (at most 0.15). lo_law drives each quad from its own fixed source through its transformer and prints each channel's gain and IF phase, for the records in runs/. The Python measurements that run after each deck are in measure/, with their tests in tests/.
+The benches are plain ngspice decks in benches/. conv, s11, ifbw, ifloop and noise carry the locked rows, and the model bench (model/bench.py, a command that signoff runs at every corner) carries the two model rows and the project's model row at tt. Three benches run only in signoff/bias.toml, at ngspice's default gmin, so that the hold states rest on the circuits' own holds. bias_start carries the locked row bias_vce and the project's rows on start-up voltages, power-down current and extra power: it ramps the supply in 2 and 20 ns, toggles en both ways and removes the reference with en high, with the LO off, and reads the power-down current 690 to 790 ns after en falls, while the taps still drain, so the figure reads high of the settled one. supply_sag ramps the supply in 1 ns, pulses en low for 5 ns and lets the supply sag to 2.1, 1.9, 1.6, 1.2 and 0 V for 200 ns each with 1 ns returns, en high and the LO off. hold_lo runs the macro at +1 dBm LO with 3 dB of loss on either port, removes the reference and then lets en fall, at ff_cold and ff_hot. Each of them holds every HBT at 1.4 V, 0.1 V inside the specification's limit. wake carries the wake-up row: it lets en rise at -4 dBm LO and tracks each channel's gain over sliding 25 ns windows. conv also carries the project's row on the reference current at the pin. balun, coupler and lo_match are small AC checks of the passive models, and lo_match carries the project's own row on the transformer primary's reflection (at most 0.15). lo_law drives each quad from its own fixed source through its transformer and prints each channel's gain and IF phase, for the records in runs/. The Python measurements that run after each deck are in measure/, with their tests in tests/.
 
 The layout puts the CB units of both cores in one two-column array on the axis, each row holding an I and a Q unit and alternating sides, so both channels share the array's centroid. Each quad sits just beside the array with its emitter row facing its channel's emitter buses, because the capacitance on those nodes turns LO amplitude into IF phase (runs/lo_law.md); they extract at about 12.5 fF each. The PMOS mirror is one interdigitated device with dummy fingers, and Rf has dummy stripes. The Q core is drawn as the mirror image of the I core about the axis, but in the shared CB array the Q units are the I units flipped upside down, not mirrored, so that the collector taps of a row never cross. Each core's power-down switches sit beside its mirror, with the capacitor from its enb to vdd over them, and each quad emitter node has its sink a few um from the emitter row, gated from a node that a weak pull-up raises while vb is down. Every port is labelled on metal in the top cell.
 
