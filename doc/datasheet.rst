@@ -19,7 +19,7 @@ where both quads switch hard enough that each channel's gain depends little
 on its LO amplitude, so the imbalance reaches the IF as a fraction of a dB.
 At 105 C the weak quad needs at least 150 mV of differential LO for this. It
 sees 184 mV at -7 dBm LO with the full 3 dB of extra loss on its port (ss_hot,
-extracted, CI run on commit 5b36c7b), and the strong quad sees up to 0.67 V at +1 dBm. The
+extracted, CI run on commit 18c63e5), and the strong quad sees up to 0.67 V at +1 dBm. The
 weak quad is not fully switched there: at ss_hot its gain still rises by
 0.59 dB from 180 to 260 mV (runs/lo_law.md), which is why the I/Q gain
 difference is largest at -7 dBm.
@@ -63,7 +63,7 @@ three kinds of netlist, and each figure names the view it comes from.
    * - bias
      - CB base bias from iref, LO center-tap bias from a replica of the load
        diode, start-up timer, enable logic and power-down holds
-     - Drawn, 120.9 um by 143.8 um (17,379 um2). DRC and LVS pass, and it is
+     - Drawn, 105.2 um by 159.9 um (16,818 um2). DRC and LVS pass, and it is
        simulated from its extracted netlist (capacitance only).
    * - rf_balun, lo_coupler, lo_transformer
      - Lumped Marchand balun, lumped quarter-wave coupled line with loss pads,
@@ -74,7 +74,8 @@ A figure called extracted comes from the drawn iq_core and bias with the
 passives as models. Since commit 99346b1 the sign-off simulates each drawn
 cell from Magic's extracted netlist with its parallel MOS fingers merged
 into one device each and a starting guess of zero temperature rise at each
-HBT's thermal node (layout/merge_fingers.py); against Magic's split netlist
+HBT's thermal node (layout/merge_fingers.py), each merged MOS named after
+its device in the schematic; against Magic's split netlist
 this moves the conv gains by at most 0.0014 dB, the phase error by at most
 0.004 degree, the largest HBT voltage by at most 2.5 mV and the wake-up by
 0 ns (runs/extraction_merge.md). Records made before bias was drawn name their commit
@@ -106,7 +107,7 @@ Ports
        above LO, if_q leads if_i by 90 degrees. The DC level is 0.69 V at tt
        and spans 0.35 V (ss_cold) to 1.07 V (ff_hot), moving by at most
        18 mV over the LO range at one corner (ss_cold). The ripple at twice
-       the LO is 1.6 to 7.8 mV in amplitude (largest at ff_cold, +1 dBm),
+       the LO is 1.7 to 7.9 mV in amplitude (largest at ff_cold, +1 dBm),
        against an IF tone of about 12 mV at -40 dBm RF. With en low both
        outputs sit at 0 V.
    * - iref
@@ -120,11 +121,15 @@ Ports
    * - en
      - in
      - Enable, CMOS level: vdd runs the macro, gnd turns it off. With en low
-       the supply draws 0.53 to 1.02 uA with the reference source off, every HBT
-       is below 1.5 V, and if_i and if_q sit at 0 V (within 5 uV). After en
-       rises the gain is within 0.5 dB of its final value in 106 to 152 ns. The
-       input is two CMOS gates (one in bias, one in each core); the benches
-       drive it through 1 kohm with 1 to 2 ns edges.
+       the supply draws 0.09 to 0.63 uA with the reference source off (read
+       690 to 790 ns after en falls, while it still falls), every HBT is at or
+       under 1.4 V, and if_i and if_q sit at 0 V (within 1.1 uV). After en
+       rises the gain is within 0.5 dB of its final value in 108 to 160 ns. The
+       pin drives the gates of one inverter in bias, a 0.5/2 um PMOS and a
+       1/0.5 um NMOS (ip/wasiq.sp and ip/bias.sp, read; the cores take
+       en_core from bias), whose slow rise rejects a 5 ns low pulse
+       (supply_sag). The benches drive it through 1 kohm with 1 to 2 ns
+       edges.
    * - vdd
      - supply
      - 2.3 to 2.7 V.
@@ -133,7 +138,7 @@ Ports
      - Ground.
 
 The IF level and ripple are the conv bench's if_dc_i_v, if_dc_q_v and
-if_ripple_mv over the 30 nominal runs of the CI run on commit 5b36c7b (five corners, LO at
+if_ripple_mv over the 30 nominal runs of the CI run on commit 18c63e5 (five corners, LO at
 -7, -4 and +1 dBm, 3 dB of loss on either port), extracted.
 
 The phase order matters to the receiver that follows. An inverted Q channel
@@ -236,8 +241,8 @@ The schematic column is the worst figure over the five corners from
 ``signoff sim`` of every bench on commit c72a407, the repaired circuit before
 it was drawn and before its power-down circuits, with estimated wire loads
 and the 2 ps conv step of that commit. The extracted column is from
-``signoff run signoff/wasiq.toml`` in the CI run on commit 5b36c7b (``make
-check`` in a fresh clone), with iq_core and bias drawn and extracted and the
+``signoff run signoff/wasiq.toml`` in the CI run on commit 18c63e5 (``.ci/run``
+in a fresh clone with an empty HOME), with iq_core and bias drawn and extracted and the
 4 ps conv step, and gives the worst figure with the tt figure in
 parentheses. That run ended SIGNOFF PASS. Every row is met at the five
 corners and the four planted faults are caught. Stretch rows are printed and
@@ -260,14 +265,14 @@ at -4 dBm LO with the 3 dB loss on the I port.
      - >= 3 dB
      - not kept
      - 11.80 dB
-     - 11.82 dB
+     - 11.79 dB
      - tt
      - conv and model, c72a407 and CI
    * - gain: gain of each channel, -4 dBm LO
      - >= 3 dB
      - 10.84 dB
      - 10.75 dB (11.80)
-     - 10.76 dB (11.82)
+     - 10.75 dB (11.79)
      - ff_hot, +3 dB skew
      - conv and model, c72a407 and CI
    * - iq_gain_diff: I/Q gain difference, LO -7 to +1 dBm, 3 dB skew either
@@ -282,9 +287,9 @@ at -4 dBm LO with the 3 dB loss on the I port.
        +1 dBm
      - <= 1 dB
      - not run
-     - 0.45 dB
+     - 0.48 dB
      - n/a
-     - tt, -7 dBm, +3 dB skew, sample 1
+     - tt, -7 dBm, -3 dB skew, sample 5
      - conv, CI
    * - iq_gain_diff_stretch: I/Q gain difference, stretch
      - <= 0.5 dB
@@ -296,14 +301,14 @@ at -4 dBm LO with the 3 dB loss on the I port.
    * - iq_phase: I/Q phase error, -4 dBm LO
      - <= 3 deg
      - 0.68 deg
-     - 0.72 deg (0.22)
-     - 0.65 deg (0.09)
+     - 0.74 deg (0.23)
+     - 0.77 deg (0.23)
      - ff_hot, +3 dB skew
      - conv and model, c72a407 and CI
    * - vce_max: largest HBT collector-emitter voltage, LO -7 to +1 dBm
      - <= 1.5 V
      - 1.18 V
-     - 1.18 V (1.00)
+     - 1.18 V (1.01)
      - n/a
      - ff_hot, +1 dBm
      - conv, c72a407 and CI
@@ -317,7 +322,7 @@ at -4 dBm LO with the 3 dB loss on the I port.
    * - if_bandwidth: IF -3 dB bandwidth into 1 pF and 5 kohm
      - >= 100 MHz
      - 404 MHz
-     - 430 MHz (536)
+     - 428 MHz (531)
      - n/a
      - ss_hot
      - ifbw, c72a407 and CI
@@ -339,20 +344,20 @@ at -4 dBm LO with the 3 dB loss on the I port.
      - <= 1 dB
      - n/a
      - n/a
-     - 0.12 dB (0.09)
+     - 0.09 dB (0.07)
      - ss_hot
      - model, CI
    * - iip3: input third-order intercept (model)
      - >= -20 dBm
      - n/a
      - 1.45 dBm at ss_cold, 5.14 dBm at tt (runs/linearity.md, earlier circuit)
-     - 0.81 dBm (3.99)
+     - 0.87 dBm (4.11)
      - ss_cold
      - model, CI
    * - nf_dsb: DSB noise figure, estimate from .noise (stretch)
      - <= 18 dB
      - 17.2 dB
-     - 17.2 dB (15.7)
+     - 17.5 dB (16.0)
      - n/a
      - ss_hot
      - noise, c72a407 and CI
@@ -374,23 +379,23 @@ at -4 dBm LO with the 3 dB loss on the I port.
      - 1.4 mV
      - 2.2 mV (1.6)
      - n/a
-     - ff_cold, +1 dBm
+     - ss_cold, +1 dBm
      - conv, c72a407 and CI
    * - iq_gain_diff_mismatch_hot: I/Q gain difference, 10 mismatch samples
        at ss_hot, -7 dBm
      - <= 1 dB
      - not run
-     - 0.68 dB
+     - 0.70 dB
      - n/a
-     - ss_hot, +3 dB skew, sample 1
+     - ss_hot, +3 dB skew, sample 10
      - conv, CI
    * - iq_phase_mismatch_hot: I/Q phase error, 10 mismatch samples at
        ss_hot, -4 dBm
      - <= 3 deg
      - not run
-     - 0.67 deg
+     - 1.16 deg
      - n/a
-     - ss_hot, +3 dB skew, sample 1
+     - ss_hot, -3 dB skew, sample 3
      - conv, CI
    * - reference_current: current at the iref pin
      - 99.9 to 100.1 uA
@@ -399,40 +404,58 @@ at -4 dBm LO with the 3 dB loss on the I port.
      - n/a
      - every corner
      - conv, CI
-   * - power_down_current: supply current, en low, reference off
+   * - power_down_current: supply current, en low, reference off, 690 to
+       790 ns after en falls (still falling)
      - <= 10 uA
      - n/a
-     - 1.02 uA (0.93)
+     - 0.63 uA (0.18)
      - n/a
-     - ff_hot
-     - bias_start, CI
-   * - start_up_vce: largest HBT collector-emitter voltage, supply ramps,
-       en edges, reference lost, LO off
-     - <= 1.5 V
+     - ss_hot
+     - bias_start, CI (signoff/bias.toml)
+   * - start_up_vce: largest HBT collector-emitter voltage, supply ramps of
+       2 and 20 ns, en edges, power-down, reference lost, LO off
+     - <= 1.4 V
      - n/a
-     - 1.44 V (1.29)
+     - 1.39 V (1.21)
      - n/a
-     - ff_hot, end of the 2 ns ramp
-     - bias_start, CI
+     - ff_cold
+     - bias_start, CI (signoff/bias.toml)
+   * - supply_sag_vce: largest HBT collector-emitter voltage, 1 ns ramp,
+       5 ns en glitch, sags to 2.1, 1.9, 1.6, 1.2 and 0 V, LO off
+     - <= 1.4 V
+     - n/a
+     - 1.37 V (1.21)
+     - n/a
+     - ff_cold, 1 ns ramp
+     - supply_sag, CI (signoff/bias.toml)
+   * - hold_lo_vce: largest HBT collector-emitter voltage, reference lost
+       and power-down, LO at +1 dBm, ff_cold and ff_hot
+     - <= 1.4 V
+     - n/a
+     - 1.29 V
+     - n/a
+     - ff_hot, +3 dB skew, power-down
+     - hold_lo, CI (signoff/bias.toml)
    * - wake_up: en rising to each channel's gain within 0.5 dB of final
      - <= 200 ns
      - n/a
-     - 152 ns (126)
+     - 160 ns (131)
      - n/a
      - ss_hot
      - wake, CI
-   * - extra_power: start-up circuits with en high
+   * - extra_power: every branch of the start-up and power-down circuits
+       with en high
      - <= 0.3 mW
      - n/a
-     - 0.022 mW (0.013)
+     - 0.041 mW (0.034)
      - n/a
      - ff_cold
-     - bias_start, CI
+     - bias_start, CI (signoff/bias.toml)
    * - model_gain_agreement_typical: model gain against the transistors, tt
      - <= 1 dB
      - n/a
      - n/a
-     - 0.09 dB
+     - 0.07 dB
      - tt only
      - model, CI
    * - lo_port_reflection: reflection at each LO transformer primary,
@@ -446,7 +469,7 @@ at -4 dBm LO with the 3 dB loss on the I port.
    * - if_bandwidth of iq_core alone, extracted
      - >= 100 MHz
      - n/a
-     - 430 MHz
+     - 428 MHz
      - n/a
      - ss_hot
      - ifbw, CI (signoff/iq_core.toml)
@@ -454,9 +477,9 @@ at -4 dBm LO with the 3 dB loss on the I port.
        voltage in bias_start
      - <= 1.5 V
      - n/a
-     - 1.44 V (1.29)
+     - 1.39 V (1.21)
      - n/a
-     - ff_hot
+     - ff_cold
      - bias_start, CI (signoff/bias.toml)
 
 The schematic run kept only the worst figure of each bench's rows, so the
@@ -465,8 +488,9 @@ than the gain row's 10.84 dB. The lo_match bench checks the transformer model
 alone, so its two figures differ only in the run, not in the view. The
 iq_core sign-off in the same CI run ends SIGNOFF PASS. DRC and LVS pass, and
 its planted layout fault (q_lo_pins) is caught. The bias sign-off ends
-SIGNOFF PASS too, with DRC, LVS and capacitance extraction passing and
-bias_vce met at every corner.
+SIGNOFF PASS too, with DRC, LVS and capacitance extraction passing,
+bias_vce met at every corner and the three rows on the hold states met at
+1.4 V at every corner that they name.
 
 Runs outside CI
 ~~~~~~~~~~~~~~~
@@ -545,26 +569,46 @@ Power-down, wake-up and start-up
 --------------------------------
 
 en turns the macro off. With en low, bias sinks the reference pin to gnd,
-turns off the replica, the divider and the copy's cascode, holds vb at gnd
-and lets the center taps fall through weak holds. In each core the diode
-connection of the mirror opens, the mirror gates go to vdd, weak holds take
-d and o to gnd, and a series PMOS above the follower's collector diode opens
-while an NMOS pulls the diode's emitter down. No HBT then spans more than a
-few hundred mV, and if_i and if_q sit at 0 V.
+turns off the copy's cascode (its gate pulled to gnd), holds vb at gnd, and
+once the cores are off turns off the replica and the divider and lets the
+center taps fall through weak holds. In each core the diode connection of
+the mirror opens, the mirror gates go to vdd, weak holds take d and o to
+gnd, and a series PMOS above the follower's collector diode opens while an
+NMOS pulls the diode's emitter down. Each node that an HBT spans has a path
+of its own in the hold states: the copy's collector through a 1 uA hold (to
+gnd with en low, one cascode Vgs under the cascode's gate with the reference
+lost), and each quad emitter node through a 0.5/25 um NMOS sink that is on
+while vb is down and off while the CB units run. No bench puts an HBT above
+1.4 V in a hold state, and if_i and if_q sit at 0 V.
 
 At power-up and after en rises, a timer in bias holds the cores' enable,
 en_core, until the center taps are up, because the quad collectors must not
-rise before their bases. Until then the mirrors are off, d and o follow the
-taps through the quads' base-collector junctions, and vb is held. A divider
-of a quarter of the tap divider's resistance runs beside it until en_core
-rises, which brings the taps to their level in about 25 ns. In each core the
-follower's switch turns on some 10 ns after the mirror, once o has risen.
+rise before their bases. The timer's current copies the tap current and its
+capacitor is a fraction of theirs, so its delay follows their charge time
+over corner; it trips at one NMOS threshold above gnd. Until then the
+mirrors are off, d and o follow the taps through the quads' base-collector
+junctions, and vb is held. holdb and each core's enable node are coupled to
+vdd by 0.2 pF each, so the cores stay off through a supply ramp of any
+speed, and a divider of a quarter of the tap divider's resistance runs
+beside it until en_core rises, which brings the taps to their level in about
+25 ns. In each core the follower's switch turns on some 10 ns after the
+mirror, once o has risen. en passes a filter in bias (a 0.5/2 um PMOS into
+enb's load), so a 5 ns low pulse does not reach the timer.
+
+Each tap's decoupling is split between gnd and vdd in the taps' static ratio
+to the supply (about 0.57 to vdd), so a fast supply step moves each tap with
+the quad collectors, which follow vdd through the mirrors. A supply sag of
+any depth with en high that returns in 1 ns finds the taps near their level.
+Once run out, the timer stays run out through any sag that keeps its node
+above a threshold, so the cores run through sags to 1.2 V; when the supply
+falls below the timer's node, a PMOS and the timer PMOS's drain diode
+discharge it, so after a loss of supply the cores start again in order.
 
 The reference pin may stay driven while en is low. If the reference is lost
-with en high, the macro stays safe (no HBT above 1.5 V) but keeps drawing
-0.95 to 1.94 mA from the supply, so en is the way to turn it off.
+with en high, the macro stays safe but keeps drawing 0.96 to 1.94 mA from
+the supply, so en is the way to turn it off.
 
-.. list-table:: Start-up, power-down and wake-up, extracted (bias_start and wake, the CI run on commit 5b36c7b)
+.. list-table:: Start-up, power-down, sags and wake-up, extracted (bias_start, supply_sag and wake, the CI run on commit 18c63e5)
    :header-rows: 1
    :widths: 30 14 14 14 14 14
 
@@ -574,24 +618,66 @@ with en high, the macro stays safe (no HBT above 1.5 V) but keeps drawing
      - ss_hot
      - ff_hot
      - ff_cold
-   * - Largest HBT collector-emitter voltage, whole run (rows bias_vce and start_up_vce, at most 1.5 V)
-     - 1.29 V
-     - 1.30 V
-     - 1.16 V
-     - 1.44 V
-     - 1.41 V
-   * - Supply current, en low, reference off (row power_down_current, at most 10 uA)
-     - 0.93 uA
-     - 0.83 uA
-     - 0.69 uA
-     - 1.02 uA
-     - 0.53 uA
-   * - Supply current, en low, reference on
-     - 0.20 uA
-     - 0.16 uA
-     - 0.20 uA
-     - 0.28 uA
-     - 0.46 uA
+   * - Largest HBT collector-emitter voltage, bias_start (rows bias_vce at most 1.5 V, start_up_vce at most 1.4 V)
+     - 1.21 V
+     - 1.03 V
+     - 1.08 V
+     - 1.35 V
+     - 1.39 V
+   * - Largest HBT collector-emitter voltage, supply_sag (row supply_sag_vce, at most 1.4 V)
+     - 1.21 V
+     - 1.17 V
+     - 1.00 V
+     - 1.32 V
+     - 1.37 V
+   * - of which the 1 ns ramp
+     - 1.21 V
+     - 1.03 V
+     - 0.99 V
+     - 1.32 V
+     - 1.37 V
+   * - of which the 5 ns en glitch
+     - 0.91 V
+     - 1.00 V
+     - 0.86 V
+     - 1.11 V
+     - 1.02 V
+   * - of which the sags to 2.1, 1.9, 1.6 and 1.2 V
+     - 1.14 V
+     - 1.17 V
+     - 1.00 V
+     - 1.11 V
+     - 1.24 V
+   * - of which the loss of supply
+     - 1.01 V
+     - 1.02 V
+     - 0.94 V
+     - 1.22 V
+     - 1.14 V
+   * - Cores running again after the supply returns from 0 V
+     - 40 ns
+     - 47 ns
+     - 60 ns
+     - 35 ns
+     - 27 ns
+   * - Supply current, en low, reference off, 690 to 790 ns after en falls (row power_down_current, at most 10 uA)
+     - 0.18 uA
+     - 0.14 uA
+     - 0.63 uA
+     - 0.29 uA
+     - 0.09 uA
+   * - Its fall over the 100 ns before
+     - 0.11 uA
+     - 0.10 uA
+     - 0.38 uA
+     - 0.13 uA
+     - 0.06 uA
+   * - Supply current, en low, reference on, 190 to 290 ns after en falls
+     - 3.8 uA
+     - 4.1 uA
+     - 4.6 uA
+     - 3.4 uA
+     - 2.7 uA
    * - iref pin, en low, 100 uA flowing
      - 0.21 V
      - 0.18 V
@@ -599,79 +685,91 @@ with en high, the macro stays safe (no HBT above 1.5 V) but keeps drawing
      - 0.24 V
      - 0.14 V
    * - Largest IF output level, en low
+     - 0.3 uV
      - 0.4 uV
-     - 0.5 uV
      - 0.6 uV
-     - 0.5 uV
-     - 4.8 uV
-   * - Extra power with en high (row extra_power, at most 0.3 mW)
-     - 0.013 mW
-     - 0.009 mW
-     - 0.007 mW
-     - 0.017 mW
-     - 0.022 mW
+     - 0.2 uV
+     - 1.0 uV
+   * - Extra power with en high, every branch of the start-up and power-down circuits (row extra_power, at most 0.3 mW)
+     - 0.034 mW
+     - 0.030 mW
+     - 0.026 mW
+     - 0.031 mW
+     - 0.041 mW
    * - Supply current running, LO off
-     - 4.42 mA
-     - 4.09 mA
-     - 3.82 mA
+     - 4.43 mA
+     - 4.10 mA
+     - 3.83 mA
      - 4.87 mA
-     - 4.92 mA
+     - 4.93 mA
    * - Supply current, reference lost with en high
      - 1.47 mA
-     - 0.95 mA
+     - 0.96 mA
      - 1.21 mA
      - 1.94 mA
-     - 1.78 mA
+     - 1.79 mA
    * - Cores released after the 2 ns ramp
-     - 50 ns
-     - 56 ns
-     - 69 ns
-     - 45 ns
-     - 36 ns
+     - 63 ns
+     - 83 ns
+     - 90 ns
+     - 48 ns
+     - 44 ns
    * - Cores released after en rises
-     - 55 ns
-     - 61 ns
+     - 58 ns
      - 76 ns
-     - 50 ns
-     - 40 ns
+     - 85 ns
+     - 45 ns
+     - 39 ns
    * - Cores released after the 20 ns ramp
-     - 66 ns
      - 73 ns
-     - 87 ns
-     - 59 ns
-     - 49 ns
+     - 93 ns
+     - 100 ns
+     - 58 ns
+     - 54 ns
    * - Wake-up to within 0.5 dB of the final gain (row wake_up, at most 200 ns)
-     - 126 ns
-     - 140 ns
-     - 152 ns
-     - 114 ns
-     - 106 ns
+     - 131 ns
+     - 157 ns
+     - 160 ns
+     - 110 ns
+     - 108 ns
 
 bias_start ramps the supply from 0 in 2 ns, with en tied to it through
 1 kohm, lets en fall at 300 ns and rise at 600 ns with 2 ns edges, removes
 the reference at 900 ns with en high, lets en fall again at 1200 ns, and
-then takes the supply down in 20 ns at 1500 ns and back in 20 ns at
-1700 ns. The LO is off and the RF and LO ports are terminated. The supply
-current in power-down is averaged over the last 100 ns of each state, and
-the largest collector-emitter voltage covers every HBT of the deck over the
-whole run. The extra power with en high is the supply voltage times the
-current of the cascode-gate stack, the one start-up branch that conducts
-once the cores run. wake starts in power-down, lets en rise at 10 ns with a
-1 ns edge, and fits each channel's gain over 25 ns windows slid in 1 ns
-steps, each dated by its end. The wake-up time is from en's edge to the end
-of the first window from which every later window is within 0.5 dB of the
-last, at -4 dBm LO with the 3 dB loss on the I port.
+then takes the supply down in 20 ns at 2000 ns and back in 20 ns at
+2200 ns. The LO is off and the RF and LO ports are terminated. The power-down
+current with the reference off is averaged from 690 to 790 ns after en's
+second fall; the taps still drain there and the current still falls, so
+the figure reads high of the settled one. The one with the reference on is
+averaged from 190 to 290 ns after en first falls. The extra power with en high
+is the supply times the sum of the drain currents of the supply-side device
+of every branch that the start-up and power-down circuits add, from 190 to
+290 ns after power-up, while the timer still charges (about 6 uA of the
+sum), so it too reads high of the settled figure. supply_sag ramps the
+supply in 1 ns, pulses en low for 5 ns at 300 ns, and from 600 ns lets the
+supply sag every 450 ns to 2.1, 1.9, 1.6, 1.2 and 0 V for 200 ns with 1 ns
+edges, en following the supply, the reference from its own supply. bias_start
+and supply_sag run at ngspice's default gmin, so the hold states rest on the
+circuits, and the largest collector-emitter voltage covers every HBT of the
+deck over the whole run. wake starts in power-down, lets en rise at 10 ns
+with a 1 ns edge, and fits each channel's gain over 25 ns windows slid in
+1 ns steps, each dated by its end. The wake-up time is from en's edge to the
+end of the first window from which every later window is within 0.5 dB of
+the last, at -4 dBm LO with the 3 dB loss on the I port.
 
-With the LO on at +1 dBm through the same supply ramps and enable edges, the
-largest collector-emitter voltage was 1.36 V, at ff_hot at the end of the
-2 ns ramp (runs/start_lo.md, make start-lo). That record ran on commit
-402a47a, before en_core's NMOS in bias went from 4 um back to 1 um, which
-moved the LO-off figure at ff_hot from 1.36 to 1.44 V; it was not run again.
+With the LO running at +1 dBm, hold_lo removes the reference at 10 ns with
+en high and lets en fall at 60 ns, at ff_cold and ff_hot with 3 dB of loss
+on either port, at the default gmin (row hold_lo_vce, at most 1.4 V): 1.18
+to 1.26 V with the reference lost and 1.20 to 1.29 V in power-down, each
+worst at ff_hot with the loss on the I port, and 0.69 to 0.73 V over the
+last 20 ns (the CI run on commit 18c63e5). runs/start_lo.md (make start-lo)
+holds the same states at the five corners in a 600 ns window, and the sags
+of supply_sag with the LO at +1 dBm: at the five corners with both skews the reference-lost state reaches 1.31 V at ff_cold and ff_hot and stays there at ff_hot (1.31 V over its last 20 ns; at ss_hot it still rises at 300 ns, at 1.13 V), power-down reads at most 1.305 V as en falls and 0.33 to 0.62 V over its last 20 ns, and the sags with the LO on read at most 1.316 V (ff_hot, the 1 ns ramp), 1.28 V over the sags themselves (ff_hot, the sag to 1.2 V). The 50 ns of the reference-lost state in hold_lo end before that state's level settles, so the CI row reads about 20 mV under the record at ff_hot. The record was made on commit fb4807f, whose circuit is the one described here. It holds no 2 or 20 ns ramp and no rising edge of en with the LO on.
 
 .. image:: plots/wake_up.png
 
 The IF outputs at tt after en rises at 10 ns, and each corner's I gain over
-the sliding windows less its final value, from the wake runs of the CI run on commit 5b36c7b.
+the sliding windows less its final value, from the wake runs of the CI run on commit 18c63e5.
 The dashed line is the 200 ns limit after en's edge.
 
 Reference range
@@ -1138,7 +1236,7 @@ Design and Measurement Performance), and wasiq's are simulations.
      - 17.2 dB worst, estimate from .noise (extracted)
    * - Size
      - 1 mm by 1 mm die, mostly passives
-     - iq_core 124.6 um by 120.8 um and bias 120.9 um by 143.8 um, passives
+     - iq_core 124.6 um by 120.8 um and bias 105.2 um by 159.9 um, passives
        not drawn
 
 The changes below are listed from the RF input to the IF output, after the
@@ -1150,18 +1248,25 @@ Process and breakdown
 The original uses SiGe HBTs with 0.3 um by 1.9 um emitters in the input
 stage and the quads. wasiq uses npn13G2 units with one emitter (Nx=1)
 throughout, sg13_hv MOS, rppd and cap_cmim. npn13G2 breaks down near 1.6 V,
-so no HBT may see more than 1.5 V collector-emitter at any corner or LO
-level, in every state of the macro: running, powered down, without its
-reference, and through supply ramps and the enable's edges. The follower's
+so no HBT may see more than 1.5 V collector-emitter at any corner, in every
+state of the macro: running, powered down, without its reference, and
+through supply ramps, sags and the enable's edges. The project holds 1.4 V
+in every state that its benches make, with the LO off and, for the hold
+states and sags, at +1 dBm; no record yet covers an LO above the
+specification's range. The follower's
 collector therefore takes a diode, the copy device in bias that feeds the
 load replica sits under an sg13_hv NMOS cascode whose gate is one Vbe and one
 PMOS Vsg, and the branches that span the supply use sg13_hv MOS. In
-power-down every node that an HBT spans is held (see Power-down, wake-up and
-start-up).
+the hold states the copy's collector and each quad emitter node have holds
+of their own (see Power-down, wake-up and start-up); the other nodes that an
+HBT spans were read to be held, not each checked by a run.
 
 Shown by: benches/conv.sp, row vce_max (1.18 V worst, ff_hot at +1 dBm, extracted, running), and
-benches/bias_start.sp, rows bias_vce and start_up_vce (1.44 V worst, ff_hot, every
-state).
+benches/bias_start.sp, rows bias_vce and start_up_vce (1.39 V worst, ff_cold),
+benches/supply_sag.sp, row supply_sag_vce (1.37 V worst, ff_cold), and
+benches/hold_lo.sp, row hold_lo_vce (1.29 V worst, ff_hot at +1 dBm), each
+in the CI run on commit 18c63e5, and runs/start_lo.md at the five corners with
+the LO at +1 dBm.
 
 Supply and temperature range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

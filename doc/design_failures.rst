@@ -476,3 +476,16 @@ reference-loss detector in bias that would have turned the cores off was
 tried first; sensed from the replica it never fired, because the replica
 also feeds the divider, and sensed from the iref node the cores stayed off
 after en rose at ff_cold, which was not traced further.
+
+Records that lost the merged netlists
+-------------------------------------
+
+The first run of the five-corner record of the hold states and sags with
+the LO on failed at once at every corner: the record scripts build their
+sign-off file from signoff/wasiq.toml's library, cells, models and spice
+tables, but not its vars table, which names the merged netlists that every
+configuration signs off on, so signoff found no file for iq_core. Its next
+try failed the check that the cells are the extracted core, which read only
+the one comment line above iq_core, where signoff now writes its own. The
+record scripts now keep the vars table, and the check reads every comment
+line just above the subcircuit.

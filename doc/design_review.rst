@@ -21,8 +21,10 @@ S5 concern the LO network and stand open until it is drawn; they are listed
 in signoff/pending.
 
 The power-down landing was reviewed a fourth time, which gave X1 to X8, and
-the plan that answers them gave T1 to T4. Only T3, the cost of CI, has a row
-below so far; the others stand open in signoff/pending.
+the plan that answers them gave T1 to T4. X1, X2, X3, X5, X6, T1, T2, T3
+and T4 have rows below. X4 (an absolute maximum LO level from a record), X7
+(the state that power-up reaches against the operating-point guesses) and X8
+(ratio devices from equal units) stand open in signoff/pending.
 
 The status column says what stands today. "CI" means the check runs on every
 landing; "recorded" means a run outside CI whose result is kept under runs/.
@@ -355,6 +357,103 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
      - bias_vce in signoff/bias.toml covers xcopy with the extracted bias.
        The copy is the worst HBT of the whole start-up run at ff_cold,
        1.41 V when en falls with the reference off (CI run on commit 5b36c7b).
+   * - X1
+     - With the reference lost and en high, the bias copy's collector (coll)
+       was held by leakage alone: at ff_cold and ngspice's default gmin it
+       drifted to 1.18 V and was still rising, and reached 1.415 V when en
+       then fell.
+     - serious
+     - xcollh, a 0.5/20 um NMOS from coll to gnd gated by the cascode's
+       gate, passes about 1 uA while cas is up, so with the reference lost
+       coll sits one cascode Vgs under cas; with en low xcasoff takes cas to
+       gnd and xcollp, gated by enb, holds coll at gnd. bias_start,
+       supply_sag and hold_lo run at ngspice's default gmin, so every hold
+       state rests on the circuits.
+     - bias_start (start_up_vce, at most 1.4 V) and hold_lo (hold_lo_vce)
+       in signoff/bias.toml at the default gmin: 1.39 V (ff_cold) and 1.29 V (ff_hot, +3 dB skew, power-down),
+       CI run on commit 18c63e5: met.
+   * - X2
+     - Start-up was safe by the ratio of two RC charge times: 1.44 V at
+       ff_hot after a 2 ns ramp, and a 1 ns ramp was not run.
+     - serious
+     - The cores are held off by states that follow the supply at any ramp
+       rate: holdb is coupled to vdd by 0.2 pF (xcholdb), and each core's
+       enb by its own 0.2 pF (xcenb), so en_core and the cores' enables stay
+       low through the ramp. The timer trips near one NMOS threshold (xthn
+       4 um against xthp 1 um). The taps' decoupling is split between gnd
+       and vdd in their static ratio, so the taps rise with the supply.
+     - supply_sag ramps the supply in 1 ns and bias_start in 2 and 20 ns,
+       each with the row at 1.4 V: the 1 ns ramp reads 1.37 V (ff_cold), the whole
+       of bias_start 1.39 V (ff_cold) (CI run on commit 18c63e5): met.
+   * - X3
+     - A supply dip with en high did not reset the timer: with the LO at
+       +1 dBm at ff_hot a quad reached 1.81 V after a 30 ns dip to 60
+       percent, and 2.02 V when the supply came back in 2 ns after 100 ns
+       off.
+     - serious
+     - The taps follow fast supply steps in their static ratio (each tap's
+       capacitor split to gnd and vdd, about 0.57 of it to vdd), so a sag of
+       any depth that returns in 1 ns finds the taps near their level when
+       the collectors return. The timer, tripping near one threshold, stays
+       run out through any sag that keeps tmr above it, and when the supply
+       falls below tmr, xtdis and xptmr's drain diode discharge it, so a
+       loss of supply restarts the cores in order. en is filtered (a 0.5/2
+       um PMOS into enb's capacitance) so that a 5 ns glitch does not reach
+       the timer.
+     - supply_sag (supply_sag_vce, at most 1.4 V): sags to 2.1, 1.9, 1.6,
+       1.2 and 0 V for 200 ns with 1 ns returns and a 5 ns en glitch, LO
+       off, at every corner: 1.37 V worst (ff_cold, in the 1 ns ramp), and 1.24 V over the sags themselves (ff_cold, the sag to 1.2 V) (CI run on commit 18c63e5): met. With the LO at +1 dBm,
+       runs/start_lo.md (make start-lo): 1.32 V worst over the sags and ramp (ff_hot, the 1 ns ramp), 1.28 V over the sags themselves (ff_hot, the sag to 1.2 V), at the five corners, commit fb4807f.
+   * - X5
+     - The power-down figures were read 290 ns after en fell, while the
+       taps still drained, and the bench called that state settled.
+     - minor
+     - en falls a second time at 1200 ns, with the reference off, and the
+       power-down current is read 690 to 790 ns after it. The row's text
+       says that the current still falls there, and the bench prints how
+       much it moved over the 100 ns before (pd_current_drift_ua), so the
+       figure reads high of the settled one.
+     - bias_start, power_down_current: 0.63 uA worst (ss_hot), with 0.38 uA more in the
+       100 ns before (CI run on commit 18c63e5): met.
+   * - X6
+     - extra_power was read from the cascode-gate stack alone, not from all
+       that the start-up and power-down circuits add.
+     - minor
+     - extra_power is the supply times the sum of the drain currents of the
+       supply-side device of every branch that the start-up and power-down
+       circuits add: each gate's PMOS, every hold, switch and pull-up, and
+       the stack's PMOS. The merged netlists name each MOS after its
+       schematic device (layout/merge_fingers.py), so the bench probes the
+       same names on the schematic and on the drawn cells, and the
+       measurement fails when a device is missing from the run's netlist.
+       It is read 190 to 290 ns after power-up, while the timer still
+       charges (about 6 uA), so it reads high of the settled figure.
+     - bias_start, extra_power: 0.041 mW worst (ff_cold), 0.034 mW at tt, against 0.008 to 0.022 mW for the stack alone (CI run on commit 18c63e5): met. Tests in
+       tests/test_bias_start.py and tests/test_merge_fingers.py.
+   * - T1
+     - A sag that stays above a brown-out level breaks the rule on its
+       return: at ff_hot a sag to 1.9 V for 100 ns with a 2 ns return gave
+       1.51 V, because the taps follow the sag through the divider in about
+       32 ns and need about 19 ns to come back.
+     - serious
+     - As X3: the taps follow fast supply steps in their static ratio; no
+       brown-out level is used.
+     - supply_sag at every corner, sags to 2.1 and 1.9 V among them: the sags to 2.1 and 1.9 V read at most 1.11 V (ff_hot), and every sag at most 1.24 V (ff_cold, 1.2 V)
+       (CI run on commit 18c63e5): met.
+   * - T2
+     - With the LO running and no CB current, the quads rectify the LO onto
+       their emitter nodes, which only gmin discharged: 1.346 V at ff_hot in
+       power-down at 0.1 nS, near 1.50 V at 1 pS.
+     - serious
+     - Each quad emitter node has a sink, a 0.5/25 um NMOS on tailp and
+       tailn, gated by a node (hold) that a 0.5/50 um PMOS raises while vb
+       is down and a 1/1 um NMOS on vb holds low while the CB units run. The
+       sinks are on in both hold states and off while the macro runs: sinks
+       that were always on moved the I/Q phase error from 0.22 to 0.96
+       degrees at tt (Design failures, "Emitter-node sinks that moved the I/Q phase").
+     - hold_lo (hold_lo_vce, at most 1.4 V) at ff_cold and ff_hot, +1 dBm,
+       3 dB of loss on either port, default gmin: 1.29 V (ff_hot, +3 dB skew, power-down), and the last 20
+       ns of power-down 0.69 to 0.73 V (CI run on commit 18c63e5): met.
    * - T3
      - The plan's own run costs exceed its CI budget: 367 to 412
        CPU-minutes (120 conv runs at 100 s, 5 wake runs at 9 to 18 minutes,
@@ -377,4 +476,18 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
        runs/model_timestep.md, each made by its make target; tests of the
        merge in tests/test_merge_fingers.py. CI on commit 61bc8a0: 1589 s
        of wall time and 174.5 CPU-minutes on 8 cores, about 87 minutes on
-       2 cores, all three configurations SIGNOFF PASS.
+       2 cores, all three configurations SIGNOFF PASS. With the three
+       hold-state benches added (bias_start, supply_sag and hold_lo in
+       signoff/bias.toml), CI on commit 18c63e5: 1558 s and 164.7
+       CPU-minutes, about 82 minutes on 2 cores, all three SIGNOFF PASS.
+   * - T4
+     - The hold states with the LO on at every corner and both skews are
+       too costly for CI: at least 20 runs of about 15 CPU-minutes.
+     - minor
+     - hold_lo runs in CI at ff_cold and ff_hot, where the voltages are
+       highest, in a 130 ns window: 50 ns with the reference lost and 70 ns
+       of power-down, in which the power-down hold settles. The reference
+       lost state still rises when en falls at 60 ns; the five corners, both
+       skews and a 600 ns window (300 ns in each hold state), and the sags
+       with the LO on, are the record made by `make start-lo`.
+     - runs/start_lo.md (make start-lo, commit fb4807f): at the five corners with both skews the reference-lost state reads at most 1.315 V (ff_cold, +3 dB, 254 ns in) and 1.31 V over its last 20 ns at ff_hot, power-down at most 1.305 V (ff_hot, as en falls) and 0.33 to 0.62 V over its last 20 ns, and the sags with the LO on at most 1.316 V (ff_hot, the 1 ns ramp): every state under 1.4 V, made.
