@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/wasiq.toml $(filter-out signoff/wasiq.toml %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := conv s11 ifbw ifloop noise wake
 
-.PHONY: all build test sim passives plots layout extracted model crossings records lo-sweep ism-band linearity blockers fault-model reference-range start-lo wake-timestep model-timestep extraction-merge check pending clean
+.PHONY: all build test sim passives plots layout extracted model crossings records lo-sweep ism-band linearity blockers fault-model reference-range start-lo rf-abs-max wake-timestep model-timestep extraction-merge check pending clean
 
 all: build
 
@@ -96,6 +96,10 @@ reference-range: build
 # corners, all runs side by side (about 80 minutes on 8 cores)
 start-lo: build
 	$(PYTHON) runs/start_lo.py > runs/start_lo.md.new && mv runs/start_lo.md.new runs/start_lo.md
+
+# the largest HBT voltage against RF input level at +1 dBm LO, at the five corners (about 10 minutes on 8 cores)
+rf-abs-max: build
+	$(PYTHON) runs/rf_abs_max.py > runs/rf_abs_max.md.new && mv runs/rf_abs_max.md.new runs/rf_abs_max.md
 
 # time steps of the wake and model benches, each chosen by a convergence run (each about 20 minutes)
 wake-timestep: build
