@@ -97,7 +97,7 @@ reference-range: build
 start-lo: build
 	$(PYTHON) runs/start_lo.py > runs/start_lo.md.new && mv runs/start_lo.md.new runs/start_lo.md
 
-# the largest HBT voltage against RF input level at +1 dBm LO, at the five corners (about 10 minutes on 8 cores)
+# the largest HBT voltage against RF input level at +1 dBm LO, at the five corners (about 15 minutes on 8 cores)
 rf-abs-max: build
 	$(PYTHON) runs/rf_abs_max.py > runs/rf_abs_max.md.new && mv runs/rf_abs_max.md.new runs/rf_abs_max.md
 

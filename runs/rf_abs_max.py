@@ -27,8 +27,8 @@ CORNERS = record.CORNERS
 MINUTES = 60
 PLO = 1
 LO_SKEW_DB = 3
-# from -10 dBm upward in 3 dB steps
-LEVELS = tuple(range(-10, 12, 3))
+# -10 dBm upward in 3 dB steps, and four steps below it: an HBT passes 1.5 V near -10 dBm
+LEVELS = tuple(range(-22, 12, 3))
 LIMIT = 1.5
 STOP = 55e-9
 
@@ -65,11 +65,12 @@ def corner(level):
 
 
 def crossing(levels, values, limit=LIMIT):
-    """The first level at which values reach limit, linear between the steps, or None."""
+    """The first level at which values reach limit, linear between the steps; None when no level reaches it,
+    and -inf when the lowest level already does."""
     for index, value in enumerate(values):
         if value >= limit:
             if index == 0:
-                return float(levels[0])
+                return float("-inf")
             low, high = values[index - 1], value
             return float(levels[index - 1] + (limit - low) / (high - low) * (levels[index] - levels[index - 1]))
     return None
@@ -131,10 +132,15 @@ def main():
         level = crossing(LEVELS, values)
         if level is None:
             print(f"- {corner_name}: not reached up to {LEVELS[-1]:+d} dBm ({max(values):.3f} V there)")
+        elif level == float("-inf"):
+            print(f"- {corner_name}: already at {LEVELS[0]:+d} dBm ({values[0]:.3f} V there)")
+            lowest = level
         else:
             print(f"- {corner_name}: {level:+.1f} dBm")
             lowest = level if lowest is None else min(lowest, level)
-    if lowest is not None:
+    if lowest == float("-inf"):
+        print(f"\nAn HBT passes {LIMIT} V below the lowest level run.")
+    elif lowest is not None:
         print(f"\nThe lowest is {lowest:+.1f} dBm.")
     print("\nCPU seconds of each run: " + ", ".join(
         f"{level:+d} dBm at {corner_name} {found[(level, corner_name)]['cpu_seconds']:.0f}" for level, corner_name in tasks)
