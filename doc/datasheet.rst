@@ -229,6 +229,30 @@ Six further crossings of these ranges (slow and cold at 2.7 V, fast and hot
 at 2.3 V, typical and hot at 2.7 V, and rppd and cap_cmim moved apart at
 105 C) are recorded outside CI in runs/crossings.md.
 
+Input levels beyond the operating range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification's rule on HBT voltage covers every corner and LO level.
+Two records take the inputs past the rows' conditions, on the circuit
+described here; no table of absolute maximum ratings is stated yet beyond
+what they show.
+
+- RF input (runs/rf_abs_max.md, make rf-abs-max, commit 637741d): with the
+  macro running at +1 dBm LO and 3 dB of loss on the I port, the largest
+  HBT collector-emitter voltage rises from 1.05 to 1.27 V at -22 dBm RF to
+  1.27 to 1.43 V at -13 dBm and reaches 1.5 V at -10.9 dBm (ss_cold, the
+  I follower, and ff_hot, a quad), -9.8 dBm at ff_cold, -8.7 dBm at tt and
+  -8.2 dBm at ss_hot, by linear interpolation between 3 dB steps. The
+  project's 1.4 V is passed near -14 dBm at ff_hot. An RF input above about
+  -14 dBm at 5.8 GHz therefore takes the macro out of its 0.1 V margin, and
+  above -11 dBm past the specification's 1.5 V, some 3 dB below the input
+  1 dB compression point (the weaker channel's gain at tt is 11.90 dB at
+  -22 dBm and 10.86 dB at -7 dBm). The follower's collector-emitter voltage
+  and the quads' grow with the IF and load swing that the RF drives.
+- LO input: the hold states and supply sags at +1 dBm at the five corners
+  (runs/start_lo.md) read at most 1.316 V; no run takes the LO above
+  +1 dBm in any state, so no absolute maximum LO level is stated.
+
 Performance
 -----------
 

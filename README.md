@@ -13,7 +13,7 @@ A passive LO quadrature generator can deliver up to 3 dB more loss to one quad t
  iref, en --> bias --> vb, vlo_i, vlo_q, en_core     iq_core = both mixer cores, drawn; bias, drawn
 ```
 
-en turns the macro off: with en low it draws 0.09 to 0.63 uA (reference source off, read 690 to 790 ns after en falls, while it still falls), and both IF outputs sit at 0 V. After en rises the gain settles within 0.5 dB in 108 to 160 ns. Every HBT stays at or under 1.4 V, 0.1 V inside the specification's 1.5 V, in every state that the benches hold: supply ramps of 1, 2 and 20 ns, en's edges and a 5 ns glitch, power-down, the reference lost, supply sags to 2.1, 1.9, 1.6, 1.2 and 0 V with 1 ns returns, and the two hold states with the LO at +1 dBm.
+en turns the macro off: with en low it draws 0.09 to 0.63 uA (reference source off, read 690 to 790 ns after en falls, while it still falls), and both IF outputs sit at 0 V. After en rises the gain settles within 0.5 dB in 108 to 160 ns. Every HBT stays at or under 1.4 V, 0.1 V inside the specification's 1.5 V, in every state that the benches hold: supply ramps of 1, 2 and 20 ns, en's edges and a 5 ns glitch, power-down, the reference lost, supply sags to 2.1, 1.9, 1.6, 1.2 and 0 V with 1 ns returns, and the two hold states with the LO at +1 dBm. The RF input is the limit outside those states: running at +1 dBm LO, an HBT passes 1.4 V near -14 dBm RF and reaches 1.5 V at -10.9 dBm (runs/rf_abs_max.md).
 
 ## Results
 
@@ -65,10 +65,11 @@ Other figures of the same CI run:
 - The model bench's gain error is 0.03 to 0.09 dB over the corners; its phase error is within 0.08 degree of the transistors'.
 - The CI run on commit 18c63e5 (`.ci/run` in a fresh clone with an empty HOME) took 1558 s of wall time and 9881 CPU seconds (9814 s user, 67 s system; 164.7 CPU-minutes) on 8 cores, with the three configurations side by side, and all three ended SIGNOFF PASS: the converter's 19 rows in 1273 s, its three faults in 260 s, bias's 7 rows in 415 s. For its first 18 minutes the last two runs of the start-lo record shared the machine. On a 2-core machine that is about 82 minutes. Mean wall time of one run under the full 8-core load, which is a little more than its CPU time for the single-thread runs: conv 72 s (110 runs: 30 nominal, 80 mismatch samples; 47 s in the 10 runs of the cb_reference fault), wake 163 s (5 runs), the model bench 218 s (5 runs, with its switching and two-tone runs side by side, so more CPU than wall; one more run for the secondary_load fault, 68 s), bias_start 57 s, supply_sag 63 s (5 runs each, in signoff/bias.toml only), hold_lo 304 s (4 runs: ff_cold and ff_hot, both skews), noise 9 s (5 runs), and s11, ifloop, lo_match 5 runs and ifbw 15 runs of a few seconds each. The CI run on commit 61bc8a0, before the three hold-state benches, took 1589 s and 174.5 CPU-minutes.
 
-Records made outside CI, each named in its file with the commit it ran on. runs/start_lo.md ran on this release's circuit. runs/extraction_merge.md, runs/wake_timestep.md and runs/model_timestep.md ran on the circuit before the start-up and hold repairs of this release (the timer, the taps' split decoupling, the holds and the emitter-node sinks), runs/conv_timestep.md and runs/reference_range.md before that, and the rest before the power-down circuits, the CB retrim and the drawn bias, with bias as a schematic. None of them was run again:
+Records made outside CI, each named in its file with the commit it ran on. runs/start_lo.md and runs/rf_abs_max.md ran on this release's circuit. runs/extraction_merge.md, runs/wake_timestep.md and runs/model_timestep.md ran on the circuit before the start-up and hold repairs of this release (the timer, the taps' split decoupling, the holds and the emitter-node sinks), runs/conv_timestep.md and runs/reference_range.md before that, and the rest before the power-down circuits, the CB retrim and the drawn bias, with bias as a schematic. None of them was run again:
 
 - runs/reference_range.md (`make reference-range`): every row with the reference trimmed to 90 and 110 uA at the pin, at the five corners, without mismatch samples. Every row it measured is met at both levels (gain 10.57 dB worst at 90 uA, wake-up 157 ns, start-up 1.44 V). It ran beside the last CI run at the lowest priority, and 8 to 9 of the 30 conv runs at each level timed out, so the I/Q gain difference, the running HBT voltages and the LO common mode were not measured away from 100 uA; at 90 uA the s11 run and the model bench at ss_hot did not finish either.
 - runs/start_lo.md (`make start-lo`): the hold states with the LO at +1 dBm (both skews, the reference lost for 300 ns and then power-down for 300 ns) and the supply sags of supply_sag with the LO at +1 dBm and the loss on the I port, at the five corners: 1.316 V worst (ff_hot, the 1 ns ramp), with the reference lost at most 1.315 V (ff_cold), 1.31 V over its last 20 ns at ff_hot, and in power-down at most 1.305 V, on commit fb4807f, the circuit of this release.
+- runs/rf_abs_max.md (`make rf-abs-max`): the largest HBT voltage against RF input level from -22 to +11 dBm in 3 dB steps, the macro running at +1 dBm LO, at the five corners, on this release's circuit. An HBT reaches 1.5 V at -10.9 dBm RF (ss_cold and ff_hot) and 1.4 V near -14 dBm (ff_hot), some 3 dB below the input 1 dB compression point: RF inputs above about -14 dBm leave the project's margin.
 - runs/conv_timestep.md: the conv time step at tt and ss_hot, which chose 4 ps.
 - runs/wake_timestep.md (`make wake-timestep`): the wake bench's step, reltol and solver at tt, ss_hot and ff_cold, which chose 10 ps at reltol 1e-3 with the default solver: the wake-up time is unchanged against 3 ps at 1e-4, in about 40 percent of the CPU time.
 - runs/model_timestep.md (`make model-timestep`): the step of the model bench's switching and two-tone runs at tt and ss_hot, which chose 6 ps.
@@ -133,7 +134,7 @@ Two commands cover the work:
     make sim      # every bench at the typical corner, with the rows it meets or misses
     make check    # build, pytest, signoff run on every configuration in signoff/, pending list
 
-`make layout` draws iq_core and bias into build/gds/ (layout/iq_core.py and layout/bias.py, which share the kit helpers of layout/kit.py), `make extracted` writes Magic's netlist of each into build/extracted/ with a copy whose parallel MOS fingers are merged by layout/merge_fingers.py, which also gives each HBT's thermal node a starting guess of zero temperature rise and names each merged MOS after its device in the schematic, so that a bench probes the same name on either view, and `make model` compiles the model with OpenVAF into build/model/wasiq_core.osdi (the build does all three first). Every configuration signs off on the merged copies (`extracted =`, which signoff checks against the schematic and against Magic's capacitance); runs/extraction_merge.md sets them against Magic's split netlists. `make crossings`, `make records`, `make lo-sweep`, `make ism-band`, `make linearity`, `make blockers`, `make fault-model`, `make start-lo`, `make reference-range`, `make wake-timestep`, `make model-timestep` and `make extraction-merge` remake the records in runs/ (each takes 5 minutes to an hour and runs outside CI), `make passives` runs the AC checks of the passive models at typical, and `make plots` redraws the plots (it needs matplotlib, which CI does not install). `python3 doc/plots/layout_png.py --cell iq_core` (or `--cell bias`) redraws the picture of a layout with KLayout.
+`make layout` draws iq_core and bias into build/gds/ (layout/iq_core.py and layout/bias.py, which share the kit helpers of layout/kit.py), `make extracted` writes Magic's netlist of each into build/extracted/ with a copy whose parallel MOS fingers are merged by layout/merge_fingers.py, which also gives each HBT's thermal node a starting guess of zero temperature rise and names each merged MOS after its device in the schematic, so that a bench probes the same name on either view, and `make model` compiles the model with OpenVAF into build/model/wasiq_core.osdi (the build does all three first). Every configuration signs off on the merged copies (`extracted =`, which signoff checks against the schematic and against Magic's capacitance); runs/extraction_merge.md sets them against Magic's split netlists. `make crossings`, `make records`, `make lo-sweep`, `make ism-band`, `make linearity`, `make blockers`, `make fault-model`, `make start-lo`, `make rf-abs-max`, `make reference-range`, `make wake-timestep`, `make model-timestep` and `make extraction-merge` remake the records in runs/ (each takes 5 minutes to an hour and runs outside CI), `make passives` runs the AC checks of the passive models at typical, and `make plots` redraws the plots (it needs matplotlib, which CI does not install). `python3 doc/plots/layout_png.py --cell iq_core` (or `--cell bias`) redraws the picture of a layout with KLayout.
 
 `signoff` is a required tool. It runs the benches at every corner of the locked limits, with mismatch samples where a row asks for them, and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make check` prints. CI runs `.ci/run`, which installs pytest and numpy, checks that signoff, ngspice, make, klayout and openvaf are there, and then calls `make check`, which runs the three configurations side by side and prints each one's report when all have ended. `.ci/run` ends by printing its wall time and the CPU time of everything it ran.
 
@@ -148,7 +149,7 @@ Two commands cover the work:
 - CI is within its budget of 180 CPU-minutes and 30 minutes on 8 cores (164.7 CPU-minutes and 1558 s in the CI run on commit 18c63e5), but not within the aim of 150 CPU-minutes and 20 minutes: the 110 conv runs take about two thirds of it and the four hold_lo runs, with the LO on at a 10 ps step, about a tenth. KLU, which halves a conv run, failed the operating point of every nominal conv run at ff_cold on the merged netlists, so conv stays on the default solver (Design failures, "Merged netlists that failed the operating point at ss_hot").
 - The model has no even-order term, no common mode at the LO pins, no noise and no power-down state, so blockers (IIP2), the quads' common-mode stability, the noise figure, start-up and wake-up come from the transistors only.
 - The ratio devices are not yet built from equal units (design review X8): xref's 660 ohm against a CB unit's 357 ohm sets the CB current through the resistors' head resistance, so a CB unit carries 125 uA at ss_hot and 148 uA at ff_cold for 140 uA at tt, and the tap, timer and mirror PMOS use fingers of different widths.
-- No absolute maximum ratings are stated yet: the hold states and sags are recorded with the LO at +1 dBm only (runs/start_lo.md), not above the specification's range, and no record gives the RF level at which an HBT reaches 1.5 V (design review X4). Nothing yet compares the state that power-up reaches with the operating-point guesses that the benches start from (X7).
+- No table of absolute maximum ratings is stated yet. runs/rf_abs_max.md gives the RF level at which an HBT reaches 1.5 V (-10.9 dBm at +1 dBm LO), but the hold states and sags are recorded with the LO at +1 dBm only (runs/start_lo.md), not above the specification's range (design review X4), and nothing yet compares the state that power-up reaches with the operating-point guesses that the benches start from (X7).
 - runs/start_lo.md does not hold the 2 and 20 ns supply ramps or en's rising edge with the LO at +1 dBm; the LO-off benches hold them.
 
 signoff/pending holds the stretch row's miss, the LO network's items and the open findings X4, X7 and X8, which CI prints.
