@@ -479,7 +479,9 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
        2 cores, all three configurations SIGNOFF PASS. With the three
        hold-state benches added (bias_start, supply_sag and hold_lo in
        signoff/bias.toml), CI on commit 18c63e5: 1558 s and 164.7
-       CPU-minutes, about 82 minutes on 2 cores, all three SIGNOFF PASS.
+       CPU-minutes, about 82 minutes on 2 cores, all three SIGNOFF PASS;
+       on commit 817a7aa, alone on the machine, 1350 s and 150.1
+       CPU-minutes.
    * - T4
      - The hold states with the LO on at every corner and both skews are
        too costly for CI: at least 20 runs of about 15 CPU-minutes.

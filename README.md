@@ -63,7 +63,7 @@ Other figures of the same CI run:
 - Hold states with the LO at +1 dBm (hold_lo, ff_cold and ff_hot, both skews): 1.18 to 1.26 V with the reference lost and 1.20 to 1.29 V in power-down, each worst at ff_hot; the last 20 ns of power-down read 0.69 to 0.73 V.
 - Wake-up (wake): 108 ns (ff_cold) to 160 ns (ss_hot) from en's edge to each channel's gain within 0.5 dB of its final value.
 - The model bench's gain error is 0.03 to 0.09 dB over the corners; its phase error is within 0.08 degree of the transistors'.
-- The CI run on commit 18c63e5 (`.ci/run` in a fresh clone with an empty HOME) took 1558 s of wall time and 9881 CPU seconds (9814 s user, 67 s system; 164.7 CPU-minutes) on 8 cores, with the three configurations side by side, and all three ended SIGNOFF PASS: the converter's 19 rows in 1273 s, its three faults in 260 s, bias's 7 rows in 415 s. For its first 18 minutes the last two runs of the start-lo record shared the machine. On a 2-core machine that is about 82 minutes. Mean wall time of one run under the full 8-core load, which is a little more than its CPU time for the single-thread runs: conv 72 s (110 runs: 30 nominal, 80 mismatch samples; 47 s in the 10 runs of the cb_reference fault), wake 163 s (5 runs), the model bench 218 s (5 runs, with its switching and two-tone runs side by side, so more CPU than wall; one more run for the secondary_load fault, 68 s), bias_start 57 s, supply_sag 63 s (5 runs each, in signoff/bias.toml only), hold_lo 304 s (4 runs: ff_cold and ff_hot, both skews), noise 9 s (5 runs), and s11, ifloop, lo_match 5 runs and ifbw 15 runs of a few seconds each. The CI run on commit 61bc8a0, before the three hold-state benches, took 1589 s and 174.5 CPU-minutes.
+- The CI run on commit 18c63e5 (`.ci/run` in a fresh clone with an empty HOME) took 1558 s of wall time and 9881 CPU seconds (9814 s user, 67 s system; 164.7 CPU-minutes) on 8 cores, with the three configurations side by side, and all three ended SIGNOFF PASS: the converter's 19 rows in 1273 s, its three faults in 260 s, bias's 7 rows in 415 s. For its first 18 minutes the last two runs of the start-lo record shared the machine. On a 2-core machine that is about 82 minutes. Mean wall time of one run under the full 8-core load, which is a little more than its CPU time for the single-thread runs: conv 72 s (110 runs: 30 nominal, 80 mismatch samples; 47 s in the 10 runs of the cb_reference fault), wake 163 s (5 runs), the model bench 218 s (5 runs, with its switching and two-tone runs side by side, so more CPU than wall; one more run for the secondary_load fault, 68 s), bias_start 57 s, supply_sag 63 s (5 runs each, in signoff/bias.toml only), hold_lo 304 s (4 runs: ff_cold and ff_hot, both skews), noise 9 s (5 runs), and s11, ifloop, lo_match 5 runs and ifbw 15 runs of a few seconds each. The CI run on commit 817a7aa, which adds only the RF level record, its tests and documents, read every row the same on an otherwise idle machine in 1350 s of wall time and 9008 CPU seconds (8950 s user, 58 s system; 150.1 CPU-minutes), about 75 minutes on 2 cores, all three SIGNOFF PASS. The CI run on commit 61bc8a0, before the three hold-state benches, took 1589 s and 174.5 CPU-minutes.
 
 Records made outside CI, each named in its file with the commit it ran on. runs/start_lo.md and runs/rf_abs_max.md ran on this release's circuit. runs/extraction_merge.md, runs/wake_timestep.md and runs/model_timestep.md ran on the circuit before the start-up and hold repairs of this release (the timer, the taps' split decoupling, the holds and the emitter-node sinks), runs/conv_timestep.md and runs/reference_range.md before that, and the rest before the power-down circuits, the CB retrim and the drawn bias, with bias as a schematic. None of them was run again:
 
@@ -146,7 +146,7 @@ Two commands cover the work:
 - The balun, the coupled line and the transformers are not drawn; they are models. Their release also holds the design review's V3, V6, S4 and S5, which stand in signoff/pending.
 - The records made before this release (crossings, 30-sample mismatch, LO law, LO sweep, ISM band, linearity and blockers) ran with bias as a schematic and before the power-down circuits and the CB retrim; they were not run again.
 - Mismatch was not run at the crossings of the ranges, only at tt and ss_hot, and the start-up bench was not run under mismatch.
-- CI is within its budget of 180 CPU-minutes and 30 minutes on 8 cores (164.7 CPU-minutes and 1558 s in the CI run on commit 18c63e5), but not within the aim of 150 CPU-minutes and 20 minutes: the 110 conv runs take about two thirds of it and the four hold_lo runs, with the LO on at a 10 ps step, about a tenth. KLU, which halves a conv run, failed the operating point of every nominal conv run at ff_cold on the merged netlists, so conv stays on the default solver (Design failures, "Merged netlists that failed the operating point at ss_hot").
+- CI is within its budget of 180 CPU-minutes and 30 minutes on 8 cores (164.7 CPU-minutes and 1558 s in the CI run on commit 18c63e5, which shared the machine with a record for 18 minutes; 150.1 CPU-minutes and 1350 s on commit 817a7aa, alone), but not within the aim of 150 CPU-minutes and 20 minutes: the 110 conv runs take about two thirds of it and the four hold_lo runs, with the LO on at a 10 ps step, about a tenth. KLU, which halves a conv run, failed the operating point of every nominal conv run at ff_cold on the merged netlists, so conv stays on the default solver (Design failures, "Merged netlists that failed the operating point at ss_hot").
 - The model has no even-order term, no common mode at the LO pins, no noise and no power-down state, so blockers (IIP2), the quads' common-mode stability, the noise figure, start-up and wake-up come from the transistors only.
 - The ratio devices are not yet built from equal units (design review X8): xref's 660 ohm against a CB unit's 357 ohm sets the CB current through the resistors' head resistance, so a CB unit carries 125 uA at ss_hot and 148 uA at ff_cold for 140 uA at tt, and the tap, timer and mirror PMOS use fingers of different widths.
 - No table of absolute maximum ratings is stated yet. runs/rf_abs_max.md gives the RF level at which an HBT reaches 1.5 V (-10.9 dBm at +1 dBm LO), but the hold states and sags are recorded with the LO at +1 dBm only (runs/start_lo.md), not above the specification's range (design review X4), and nothing yet compares the state that power-up reaches with the operating-point guesses that the benches start from (X7).
