@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from measure import analysis, netlist, rawfile
-from measure.common import MeasureError, main, run_file, vector
+from measure import analysis, netlist
+from measure.common import MeasureError, main, vector, transient
 from measure.conv import vce_max
 
 # events of benches/bias_start.sp, s
@@ -65,10 +65,8 @@ def branch_probes(mos):
 
 
 def measure(folder):
-    plot = rawfile.read_plot(run_file(folder, "bias_start.raw"), "transient")
+    plot = transient(folder, "bias_start.raw", STOP)
     time = plot.scale
-    if time[-1] < STOP * 0.999:
-        raise MeasureError(f"the run stops at {time[-1] * 1e9:.0f} ns, before {STOP * 1e9:.0f} ns")
     supply = vector(plot, "v(vdd)")
     current = -vector(plot, "i(vsupply)")
     core_enable = vector(plot, "v(xdut.en_core)")

@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from measure import rawfile
 from measure.netlist import NetlistError
 from measure.rawfile import RawFileError
 
@@ -34,6 +35,14 @@ def run_file(folder, name):
     if os.path.getsize(path) == 0:
         raise MeasureError(f"{path} is empty")
     return path
+
+
+def transient(folder, name, stop):
+    """The transient plot of a run's raw file, failing when the run stops before stop (s)."""
+    plot = rawfile.read_plot(run_file(folder, name), "transient")
+    if plot.scale[-1] < stop * 0.999:
+        raise MeasureError(f"the run stops at {plot.scale[-1] * 1e9:.0f} ns, before {stop * 1e9:.0f} ns")
+    return plot
 
 
 def vector(plot, name):

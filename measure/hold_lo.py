@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from measure import netlist, rawfile
-from measure.common import MeasureError, main, run_file, vector
+from measure import netlist
+from measure.common import MeasureError, main, vector, transient
 from measure.conv import vce_max
 
 # events of benches/hold_lo.sp, s
@@ -15,10 +15,8 @@ STOP = 130e-9
 
 
 def measure(folder):
-    plot = rawfile.read_plot(run_file(folder, "hold_lo.raw"), "transient")
+    plot = transient(folder, "hold_lo.raw", STOP)
     time = plot.scale
-    if time[-1] < STOP * 0.999:
-        raise MeasureError(f"the run stops at {time[-1] * 1e9:.0f} ns, before {STOP * 1e9:.0f} ns")
     devices = netlist.flatten(netlist.run_netlists(folder))
     figures = {
         "vce_running_v": vce_max(plot, devices, (time >= 5e-9) & (time < REFERENCE_LOST)),

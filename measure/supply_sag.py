@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from measure import netlist, rawfile
-from measure.common import MeasureError, main, run_file, vector
+from measure import netlist
+from measure.common import MeasureError, main, vector, transient
 from measure.conv import vce_max
 
 # events of benches/supply_sag.sp, s: each state runs from its start to the next one's
@@ -16,10 +16,8 @@ STOP = 2850e-9
 
 
 def measure(folder):
-    plot = rawfile.read_plot(run_file(folder, "supply_sag.raw"), "transient")
+    plot = transient(folder, "supply_sag.raw", STOP)
     time = plot.scale
-    if time[-1] < STOP * 0.999:
-        raise MeasureError(f"the run stops at {time[-1] * 1e9:.0f} ns, before {STOP * 1e9:.0f} ns")
     devices = netlist.flatten(netlist.run_netlists(folder))
     supply = vector(plot, "v(vdd)")
     core_enable = vector(plot, "v(xdut.en_core)")

@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from measure import analysis, conv, rawfile
-from measure.common import MeasureError, main, run_file, vector
+from measure import analysis, conv
+from measure.common import MeasureError, main, vector, transient
 
 EN_EDGE = 10e-9
 STOP = 280e-9
@@ -43,10 +43,8 @@ def settle_time(ends, track, final, tolerance=TOLERANCE_DB):
 
 
 def measure(folder):
-    plot = rawfile.read_plot(run_file(folder, "wake.raw"), "transient")
+    plot = transient(folder, "wake.raw", STOP)
     time = plot.scale
-    if time[-1] < STOP * 0.999:
-        raise MeasureError(f"the run stops at {time[-1] * 1e9:.0f} ns, before {STOP * 1e9:.0f} ns")
     ends = np.arange(EN_EDGE + WINDOW, STOP + STEP / 2, STEP)
     rf_open = vector(plot, "v(rf_open)")
 
