@@ -243,7 +243,9 @@ what they show.
   1.27 to 1.43 V at -13 dBm and reaches 1.5 V at -10.9 dBm (ss_cold, the
   I follower, and ff_hot, a quad), -9.8 dBm at ff_cold, -8.7 dBm at tt and
   -8.2 dBm at ss_hot, by linear interpolation between 3 dB steps. The
-  project's 1.4 V is passed near -14 dBm at ff_hot. An RF input above about
+  project's 1.4 V is passed near -14 dBm at ff_hot. These are levels of a
+  single tone; with several tones, their peak envelope power is what
+  counts. An RF input above about
   -14 dBm at 5.8 GHz therefore takes the macro out of its 0.1 V margin, and
   above -11 dBm past the specification's 1.5 V, some 3 dB below the input
   1 dB compression point (the weaker channel's gain at tt is 11.90 dB at
@@ -621,12 +623,16 @@ enb's load), so a 5 ns low pulse does not reach the timer.
 
 Each tap's decoupling is split between gnd and vdd in the taps' static ratio
 to the supply (about 0.57 to vdd), so a fast supply step moves each tap with
-the quad collectors, which follow vdd through the mirrors. A supply sag of
-any depth with en high that returns in 1 ns finds the taps near their level.
+the quad collectors, which follow vdd through the mirrors. A supply sag
+with en high that lasts 200 ns and returns in 1 ns finds the taps near
+their level, at every depth the bench holds (2.1, 1.9, 1.6, 1.2 and 0 V).
 Once run out, the timer stays run out through any sag that keeps its node
 above a threshold, so the cores run through sags to 1.2 V; when the supply
 falls below the timer's node, a PMOS and the timer PMOS's drain diode
-discharge it, so after a loss of supply the cores start again in order.
+discharge it, so after a 200 ns loss of supply the cores start again in
+order. A shorter loss of supply with a fast return was seen to take an IF
+follower above 1.5 V, because the follower's collector comes back with the
+supply before its loaded emitter does, and the macro is not rated for it.
 
 The reference pin may stay driven while en is low. If the reference is lost
 with en high, the macro stays safe but keeps drawing 0.96 to 1.94 mA from

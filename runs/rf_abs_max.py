@@ -100,8 +100,8 @@ def main():
     print("# RF input level against the largest HBT voltage\n")
     print(f"Made by `make rf-abs-max` (python3 runs/rf_abs_max.py) on {made}, in {minutes:.0f} minutes of wall time and "
           f"{cpu:.0f} CPU-minutes of ngspice, all runs side by side. The deck is benches/conv.sp with the LO at "
-          f"{PLO:+d} dBm and {LO_SKEW_DB} dB of loss on the I port, and the RF source at 5.8 GHz from 50 ohm at each "
-          "level, its available power in dBm. The cells are the drawn and extracted iq_core and bias, with their "
+          f"{PLO:+d} dBm and {LO_SKEW_DB} dB of loss on the I port, and the RF source, a single tone at 5.8 GHz from 50 ohm, at "
+          "each level, its available power in dBm. With several tones, their peak envelope power is what counts. The cells are the drawn and extracted iq_core and bias, with their "
           "merged netlists. Each figure is the largest collector-emitter voltage of any HBT in the deck over the "
           f"whole {STOP * 1e9:.0f} ns run, the LO ramped in over its first 5 ns, with the conv bench's 0.1 nS gmin "
           "and 4 ps step.\n")

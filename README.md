@@ -13,7 +13,7 @@ A passive LO quadrature generator can deliver up to 3 dB more loss to one quad t
  iref, en --> bias --> vb, vlo_i, vlo_q, en_core     iq_core = both mixer cores, drawn; bias, drawn
 ```
 
-en turns the macro off: with en low it draws 0.09 to 0.63 uA (reference source off, read 690 to 790 ns after en falls, while it still falls), and both IF outputs sit at 0 V. After en rises the gain settles within 0.5 dB in 108 to 160 ns. Every HBT stays at or under 1.4 V, 0.1 V inside the specification's 1.5 V, in every state that the benches hold: supply ramps of 1, 2 and 20 ns, en's edges and a 5 ns glitch, power-down, the reference lost, supply sags to 2.1, 1.9, 1.6, 1.2 and 0 V with 1 ns returns, and the two hold states with the LO at +1 dBm. The RF input is the limit outside those states: running at +1 dBm LO, an HBT passes 1.4 V near -14 dBm RF and reaches 1.5 V at -10.9 dBm (runs/rf_abs_max.md).
+en turns the macro off: with en low it draws 0.09 to 0.63 uA (reference source off, read 690 to 790 ns after en falls, while it still falls), and both IF outputs sit at 0 V. After en rises the gain settles within 0.5 dB in 108 to 160 ns. Every HBT stays at or under 1.4 V, 0.1 V inside the specification's 1.5 V, in every state that the benches hold: supply ramps of 1, 2 and 20 ns, en's edges and a 5 ns glitch, power-down, the reference lost, supply sags to 2.1, 1.9, 1.6, 1.2 and 0 V for 200 ns with 1 ns returns, and the two hold states with the LO at +1 dBm. A shorter loss of supply with a fast return was seen to take an IF follower above 1.5 V, and the macro is not rated for it. The RF input is the limit outside those states: running at +1 dBm LO, an HBT passes 1.4 V near -14 dBm RF and reaches 1.5 V at -10.9 dBm (runs/rf_abs_max.md). These are levels of a single tone; with several tones, their peak envelope power is what counts.
 
 ## Results
 
@@ -69,7 +69,7 @@ Records made outside CI, each named in its file with the commit it ran on. runs/
 
 - runs/reference_range.md (`make reference-range`): every row with the reference trimmed to 90 and 110 uA at the pin, at the five corners, without mismatch samples. Every row it measured is met at both levels (gain 10.57 dB worst at 90 uA, wake-up 157 ns, start-up 1.44 V). It ran beside the last CI run at the lowest priority, and 8 to 9 of the 30 conv runs at each level timed out, so the I/Q gain difference, the running HBT voltages and the LO common mode were not measured away from 100 uA; at 90 uA the s11 run and the model bench at ss_hot did not finish either.
 - runs/start_lo.md (`make start-lo`): the hold states with the LO at +1 dBm (both skews, the reference lost for 300 ns and then power-down for 300 ns) and the supply sags of supply_sag with the LO at +1 dBm and the loss on the I port, at the five corners: 1.316 V worst (ff_hot, the 1 ns ramp), with the reference lost at most 1.315 V (ff_cold), 1.31 V over its last 20 ns at ff_hot, and in power-down at most 1.305 V, on commit fb4807f, the circuit of this release.
-- runs/rf_abs_max.md (`make rf-abs-max`): the largest HBT voltage against RF input level from -22 to +11 dBm in 3 dB steps, the macro running at +1 dBm LO, at the five corners, on this release's circuit. An HBT reaches 1.5 V at -10.9 dBm RF (ss_cold and ff_hot) and 1.4 V near -14 dBm (ff_hot), some 3 dB below the input 1 dB compression point: RF inputs above about -14 dBm leave the project's margin.
+- runs/rf_abs_max.md (`make rf-abs-max`): the largest HBT voltage against RF input level from -22 to +11 dBm in 3 dB steps, the macro running at +1 dBm LO, at the five corners, on this release's circuit. An HBT reaches 1.5 V at -10.9 dBm RF (ss_cold and ff_hot) and 1.4 V near -14 dBm (ff_hot), levels of a single tone, some 3 dB below the input 1 dB compression point: RF inputs above about -14 dBm leave the project's margin.
 - runs/conv_timestep.md: the conv time step at tt and ss_hot, which chose 4 ps.
 - runs/wake_timestep.md (`make wake-timestep`): the wake bench's step, reltol and solver at tt, ss_hot and ff_cold, which chose 10 ps at reltol 1e-3 with the default solver: the wake-up time is unchanged against 3 ps at 1e-4, in about 40 percent of the CPU time.
 - runs/model_timestep.md (`make model-timestep`): the step of the model bench's switching and two-tone runs at tt and ss_hot, which chose 6 ps.

@@ -1,6 +1,6 @@
 # RF input level against the largest HBT voltage
 
-Made by `make rf-abs-max` (python3 runs/rf_abs_max.py) on commit 637741d, with a clean tree, in 12 minutes of wall time and 78 CPU-minutes of ngspice, all runs side by side. The deck is benches/conv.sp with the LO at +1 dBm and 3 dB of loss on the I port, and the RF source at 5.8 GHz from 50 ohm at each level, its available power in dBm. The cells are the drawn and extracted iq_core and bias, with their merged netlists. Each figure is the largest collector-emitter voltage of any HBT in the deck over the whole 55 ns run, the LO ramped in over its first 5 ns, with the conv bench's 0.1 nS gmin and 4 ps step.
+Made by `make rf-abs-max` (python3 runs/rf_abs_max.py) on commit 637741d, with a clean tree, in 12 minutes of wall time and 78 CPU-minutes of ngspice, all runs side by side. The deck is benches/conv.sp with the LO at +1 dBm and 3 dB of loss on the I port, and the RF source, a single tone at 5.8 GHz from 50 ohm, at each level, its available power in dBm. With several tones, their peak envelope power is what counts. The cells are the drawn and extracted iq_core and bias, with their merged netlists. Each figure is the largest collector-emitter voltage of any HBT in the deck over the whole 55 ns run, the LO ramped in over its first 5 ns, with the conv bench's 0.1 nS gmin and 4 ps step.
 
 | RF level | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
