@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/wasiq.toml $(filter-out signoff/wasiq.toml %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := conv s11 ifbw ifloop noise wake
 
-.PHONY: all build test sim passives plots layout extracted model crossings records lo-sweep ism-band linearity blockers fault-model reference-range start-lo rf-abs-max wake-timestep model-timestep extraction-merge check pending clean
+.PHONY: all build test sim passives plots layout extracted model crossings records lo-sweep ism-band linearity blockers fault-model reference-range start-lo rf-abs-max en-pulse-lo wake-timestep model-timestep extraction-merge check pending clean
 
 all: build
 
@@ -100,6 +100,10 @@ start-lo: build
 # the largest HBT voltage against RF input level at +1 dBm LO, at the five corners (about 15 minutes on 8 cores)
 rf-abs-max: build
 	$(PYTHON) runs/rf_abs_max.py > runs/rf_abs_max.md.new && mv runs/rf_abs_max.md.new runs/rf_abs_max.md
+
+# en low pulses of every width with the LO at +1 dBm, at tt and ff_hot (about 15 minutes on 8 cores)
+en-pulse-lo: build
+	$(PYTHON) runs/en_pulse_lo.py > runs/en_pulse_lo.md.new && mv runs/en_pulse_lo.md.new runs/en_pulse_lo.md
 
 # time steps of the wake and model benches, each chosen by a convergence run (each about 20 minutes)
 wake-timestep: build

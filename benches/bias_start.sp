@@ -68,6 +68,7 @@ rload_q if_q 0 5k
 .save @n.xdut.xbias.xcasoff.nsg13_hv_nmos[ids] @n.xdut.xbias.xtmrr.nsg13_hv_nmos[ids] @n.xdut.xbias.xshunt.nsg13_hv_nmos[ids]
 .save @n.xdut.xbias.xvbh.nsg13_hv_nmos[ids] @n.xdut.xbias.xcth.nsg13_hv_nmos[ids] @n.xdut.xbias.xcqh.nsg13_hv_nmos[ids]
 .save @n.xdut.xbias.xtaph.nsg13_hv_nmos[ids] @n.xdut.xbias.xboostt.nsg13_hv_nmos[ids] @n.xdut.xbias.xboostb.nsg13_hv_nmos[ids]
+.save @n.xdut.xbias.xcoffp.nsg13_hv_pmos[ids] @n.xdut.xbias.xvbsw.nsg13_hv_nmos[ids]
 .save @n.xdut.xcore.xi.xinvp.nsg13_hv_pmos[ids] @n.xdut.xcore.xi.xlatep.nsg13_hv_pmos[ids] @n.xdut.xcore.xi.xgoff.nsg13_hv_pmos[ids]
 .save @n.xdut.xcore.xi.xhup.nsg13_hv_pmos[ids] @n.xdut.xcore.xi.xfup.nsg13_hv_pmos[ids] @n.xdut.xcore.xi.xhd.nsg13_hv_nmos[ids]
 .save @n.xdut.xcore.xi.xho.nsg13_hv_nmos[ids] @n.xdut.xcore.xi.xsinkp.nsg13_hv_nmos[ids] @n.xdut.xcore.xi.xsinkn.nsg13_hv_nmos[ids]

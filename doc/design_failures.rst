@@ -489,3 +489,21 @@ try failed the check that the cells are the extracted core, which read only
 the one comment line above iq_core, where signoff now writes its own. The
 record scripts now keep the vars table, and the check reads every comment
 line just above the subcircuit.
+
+An en pulse that restarted the cores before the taps
+----------------------------------------------------
+
+An en low pulse of 14 to 17.5 ns, too long for the en filter and too short
+for a full power-down, took a Q quad to 1.76 V at ff_hot with the LO at
++1 dBm (1.61 V with it off). The pulse only partly emptied the timer, and
+the cores turned off after en had returned. vb then stayed up for some
+40 ns, and the CB units drew the taps from 1.47 to 0.87 V through the
+saturated quads, while the timer ran out from its residual charge. The
+mirrors took the quad collectors up with the taps still low. The timer is
+now held empty while the cores are off and vb is up, by a stack on tmr
+gated by vb and by coff, so it counts the taps' whole charge time from the
+moment vb is down. The first form of that stack was gated by holdb, which
+gave the operating point a second solution, with the timer half charged and
+vb part way up, and the benches started there at ss_hot and ff_hot. coff is
+an inverter on en_core that rises only once en_core is under one threshold,
+where xvbp can no longer hold vb up, so no steady state holds the timer.

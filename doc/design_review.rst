@@ -493,3 +493,9 @@ landing; "recorded" means a run outside CI whose result is kept under runs/.
        skews and a 600 ns window (300 ns in each hold state), and the sags
        with the LO on, are the record made by `make start-lo`.
      - runs/start_lo.md (make start-lo, commit fb4807f): at the five corners with both skews the reference-lost state reads at most 1.315 V (ff_cold, +3 dB, 254 ns in) and 1.31 V over its last 20 ns at ff_hot, power-down at most 1.305 V (ff_hot, as en falls) and 0.33 to 0.62 V over its last 20 ns, and the sags with the LO on at most 1.316 V (ff_hot, the 1 ns ramp): every state under 1.4 V, made.
+   * - en pulse
+     - A 15 ns en low pulse restarted the cores before the taps: a quad at
+       1.76 V (ff_hot, +1 dBm).
+     - serious
+     - Timer held empty while the cores are off and vb is up.
+     - Rows en_pulse_vce, en_pulse_lo_vce, CI: met.

@@ -97,6 +97,18 @@ xctmr tmr gnd cap_cmim w=25.5u l=25.5u $ 0.95 pF, twice the cap of a trip at vdd
 xtmrr tmr enb gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6 $ empties the timer within a 5 ns en pulse
 xtdis gnd vdd tmr vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 $ tmr follows a falling supply down
 
+* timer held empty while vb is up
+* Once the cores are off, vb takes some 40 ns to fall, and until then the CB
+* units draw the taps down through the saturated quads. So with the cores off
+* the timer is held empty until vb is down, and counts the taps' whole charge
+* time from there, whatever an en pulse left in it. coff rises only once
+* en_core is under one threshold, where xvbp no longer holds vb up, so that
+* the operating point has no solution with the timer held part way.
+xcoffp coff en_core vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6 $ weak, trips near one NMOS threshold
+xcoffn coff en_core gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xvbsw tmr coff vbs gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
+xvbs vbs vb gnd gnd sg13_hv_nmos w=40u l=0.5u ng=8 as=7.65e-12 ad=6.8e-12 ps=49.7e-6 pd=40.7e-6 $ wide: lets go at 2.5 uA a CB unit at ss_hot, 0.1 uA elsewhere
+
 * core enable
 * The strong NMOS sets the timer's trip near one threshold. holdb follows a
 * supply ramp of any speed through its capacitor to vdd, and each core's enb

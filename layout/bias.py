@@ -35,7 +35,7 @@ npn_cell = drawing.kit_cell("npn13G2")
 PITCH = 0.75
 TRACKS = {
     "a": ["replica", "ct_i", "ct_q", "nref", "tmr", "cas", "enb", "holdb", "en_core", "en", "enf", "doff", "don",
-          "casm", "vb", "iref", "tap", "vdd", "gnd"],
+          "casm", "vb", "iref", "tap", "coff", "vbs", "vdd", "gnd"],
     "b": ["nref", "tap", "coll", "replica", "cas", "vb", "iref", "en_core", "divm", "don", "divmw", "holdb", "divb",
           "divbw", "ct_i", "ct_q", "enb", "doff"],
     "c": ["ct_i", "tap", "iref", "degref", "coll", "degcopy", "ct_q", "casm", "enb"],
@@ -224,6 +224,7 @@ pmos_devices = [
     ("pmosHV", 0.5, 4.0, ["vdd", "cas"], ["enb"]),
     ("pmosHV", 1.0, 0.5, ["vdd", "holdb"], ["tmr"]),
     ("pmosHV", 2.0, 0.5, ["vdd", "en_core"], ["holdb"]),
+    ("pmosHV", 0.5, 4.0, ["vdd", "coff"], ["en_core"]),
     ("pmosHV", 0.5, 2.0, ["vdd", "enb"], ["en"]),
     ("pmosHV", 2.0, 0.5, ["vdd", "enf"], ["enb"]),
     ("pmosHV", 2.0, 0.5, ["vdd", None, "doff"], ["enf", "en_core"]),     # xnorp1 and xnorp2
@@ -251,6 +252,9 @@ nmos_logic = [
     ("nmosHV", 1.0, 0.5, ["don", "gnd"], ["doff"]),
     ("nmosHV", 1.0, 0.5, ["cas", "gnd"], ["enb"]),
     ("nmosHV", 2.0, 0.5, ["iref", None, "gnd"], ["enb", "holdb"]),    # xshunt and xshuntb
+    ("nmosHV", 2.0, 0.5, ["coff", "gnd"], ["en_core"]),
+    ("nmosHV", 4.0, 0.5, ["tmr", "vbs"], ["coff"]),
+    ("nmosHV", 5.0, 0.5, ["gnd", "vbs"] * 4 + ["gnd"], ["vb"] * 8),    # xvbs
 ]
 start, end = mos_group("a", end + 2.5, nmos_logic, "gnd")
 top_rail = start

@@ -24,7 +24,7 @@ MOS_CELLS = ("sg13_hv_nmos", "sg13_hv_pmos")
 START_UP_BRANCHES = (
     [f"xbias.{name}" for name in ("xpcas", "xptmr", "xtdis", "xthp", "xecp", "xinvp", "xenfp", "xnorp1",
                                   "xdonp", "xproff", "xcollh", "xcollp", "xcasoff", "xtmrr", "xshunt", "xvbh",
-                                  "xcth", "xcqh", "xtaph", "xboostt", "xboostb")]
+                                  "xcth", "xcqh", "xtaph", "xboostt", "xboostb", "xcoffp", "xvbsw")]
     + [f"xcore.{core}.{name}" for core in ("xi", "xq")
        for name in ("xinvp", "xlatep", "xgoff", "xhup", "xfup", "xhd", "xho", "xsinkp", "xsinkn", "xfcoff")]
 )

@@ -36,7 +36,9 @@ def measure(folder):
         if name.startswith("sag"):
             back = start + SAG_LENGTH
             after = (time >= back) & (time <= end) & (core_enable > 0.5 * full)
-            during = (time >= start) & (time <= back + 1e-9)
+            # With the supply near 0 V, en_core's level means nothing, so it is judged only where the
+            # supply stands at a quarter of its full value or more.
+            during = (time >= start) & (time <= end) & (supply > 0.25 * full)
             dropped = bool(np.any(core_enable[during] < 0.5 * supply[during]))
             # time from the supply's return until the cores run again, 0 when they never stopped
             figures[f"restart_{name}_ns"] = (float(time[after][0]) - back) * 1e9 if dropped else 0.0

@@ -13,7 +13,8 @@ xdut top mid 0 half
 """
 
 
-def sag_folder(folder, restarts=(0, 0, 0, 40e-9, 60e-9), peak=None, dead=None, drop=(), stop=supply_sag.STOP):
+def sag_folder(folder, restarts=(0, 0, 0, 40e-9, 60e-9), peak=None, dead=None, drop=(), stop=supply_sag.STOP,
+               floating=0.0):
     """Supply and en_core through the sags; each restart is the cores' delay after the supply returns."""
     time = np.linspace(0, stop, 40001)
     supply = np.full_like(time, 2.5)
@@ -22,7 +23,7 @@ def sag_folder(folder, restarts=(0, 0, 0, 40e-9, 60e-9), peak=None, dead=None, d
         level = {"2v1": 2.1, "1v9": 1.9, "1v6": 1.6, "1v2": 1.2, "0v": 0.0}[name]
         low = (time >= start) & (time < start + supply_sag.SAG_LENGTH)
         supply[low] = level
-        core[low] = level if restart == 0 else 0.0
+        core[low] = level if restart == 0 else (floating if level == 0.0 else 0.0)
         if restart:
             back = start + supply_sag.SAG_LENGTH
             core[(time >= back) & (time < back + restart)] = 0.0
@@ -46,6 +47,13 @@ def test_restart_times(tmp_path):
     assert figures["restart_sag_1v2_ns"] == pytest.approx(40, abs=0.2)
     assert figures["restart_sag_0v_ns"] == pytest.approx(60, abs=0.2)
     assert figures["vce_max_v"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_restart_after_loss_with_en_core_left_floating(tmp_path):
+    # with the supply at 0 V en_core may sit above it, which does not count as running
+    figures = supply_sag.measure(sag_folder(tmp_path, floating=0.45))
+    assert figures["restart_sag_0v_ns"] == pytest.approx(60, abs=0.2)
+    assert figures["restart_sag_1v2_ns"] == pytest.approx(40, abs=0.2)
 
 
 @pytest.mark.parametrize("at, state", [(700e-9, "sag_2v1"), (2500e-9, "sag_0v"), (350e-9, "glitch")])
