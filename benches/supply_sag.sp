@@ -56,8 +56,9 @@ rload_q if_q 0 5k
 * The operating point starts from the running state, as in the start-up bench.
 .nodeset v(xdut.xbias.tmr)={vdd} v(xdut.en_core)={vdd} v(xdut.xbias.holdb)=0
 .nodeset v(xdut.xbias.replica)={0.64*vdd} v(xdut.xbias.cas)={0.68*vdd} v(xdut.vlo_i)={0.57*vdd} v(xdut.vlo_q)={0.57*vdd}
-* a 2 ns ceiling on the step, as in the start-up bench
-.tran 20p 2850n 0 2n
+* A 1 ns ceiling on the step: at 2 ns the ff_cold run stopped on a time step too
+* small as the supply came back from 1.2 V, and 0.5 ns reads within 1 mV of 1 ns.
+.tran 20p 2850n 0 1n
 
 .save v(vdd) i(vsupply) v(en) v(xdut.en_core) v(iref) i(vref_pin) v(if_i) v(if_q)
 
