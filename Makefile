@@ -126,20 +126,16 @@ pending:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 
-# The configurations run side by side, the converter's first: it holds the longest runs, and the
-# others fill the cores at its start. Each log is printed whole once all have ended.
+# The configurations run one after another, each on every core. Side by side they put three
+# times as many runs as cores on the machine, and each run then took about a sixth more CPU time
+# (27 conv runs on 8 cores against 9). Each log is printed as its configuration ends.
 check: build test
 	@mkdir -p build/check; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
-	done; \
-	wait; \
 	status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/check/$$name.log 2>&1 || status=1; \
 	  cat build/check/$$name.log; \
-	  [ "$$(cat build/check/$$name.status)" = 0 ] || status=1; \
 	done; \
 	echo "signoff/pending:"; sed 's/^/  /' signoff/pending; \
 	exit $$status

@@ -92,7 +92,7 @@ def main():
                 worst = (value, corner, f"{width:g} ns")
         print(f"| {width:g} ns | " + " | ".join(cells) + " |")
     print(f"\nThe largest is {worst[0]:.3f} V, at {worst[1]} with {worst[2]} low, against the project's 1.4 V and the "
-          "specification's 1.5 V. CI holds the 15 ns pulse at both corners (row en_pulse_lo_vce).")
+          "specification's 1.5 V. CI holds the 15 ns pulse at ff_hot (row en_pulse_lo_vce).")
     return 0
 
 

@@ -12,4 +12,4 @@ Made by `make en-pulse-lo` (python3 runs/en_pulse_lo.py) on commit 257ce3d, with
 | 30 ns | 1.123 V, back after 85 ns | 1.325 V, back after 79 ns |
 | 60 ns | 1.123 V, back after 64 ns | 1.325 V, back after 55 ns |
 
-The largest is 1.325 V, at ff_hot with 30 ns low, against the project's 1.4 V and the specification's 1.5 V. CI holds the 15 ns pulse at both corners (row en_pulse_lo_vce).
+The largest is 1.325 V, at ff_hot with 30 ns low, against the project's 1.4 V and the specification's 1.5 V. CI holds the 15 ns pulse at ff_hot (row en_pulse_lo_vce).
