@@ -59,8 +59,10 @@ rload_i if_i 0 5k
 cload_q if_q 0 1p
 rload_q if_q 0 5k
 
-* ngspice's default gmin (1 pS), as in the other hold-state benches
-.options method=gear reltol=1e-4
+* ngspice's default gmin (1 pS), as in the other hold-state benches. KLU read
+* every figure within 0.1 mV of the default solver at the five corners, in a
+* third of the time at ff_cold and three fifths with the LO on.
+.options method=gear reltol=1e-4 klu
 .nodeset v(xdut.xbias.tmr)={vdd} v(xdut.en_core)={vdd} v(xdut.xbias.holdb)=0
 .nodeset v(xdut.xbias.replica)={0.64*vdd} v(xdut.xbias.cas)={0.68*vdd} v(xdut.vlo_i)={0.57*vdd} v(xdut.vlo_q)={0.57*vdd}
 * 10 ps with the LO on, as in hold_lo; 2 ns with it off, as in supply_sag

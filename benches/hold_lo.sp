@@ -43,7 +43,9 @@ rload_q if_q 0 5k
 
 * ngspice's default gmin (1 pS): the emitter-node sinks, not the simulator's
 * conductance to gnd, must discharge what the quads rectify.
-.options method=gear reltol=1e-4
+* KLU read every figure within 0.1 mV of the default solver at both corners
+* and skews, in three quarters of the time.
+.options method=gear reltol=1e-4 klu
 .nodeset v(xdut.xbias.tmr)={vdd} v(xdut.en_core)={vdd} v(xdut.xbias.holdb)=0
 .nodeset v(xdut.xbias.replica)={0.64*vdd} v(xdut.xbias.cas)={0.68*vdd} v(xdut.vlo_i)={0.57*vdd} v(xdut.vlo_q)={0.57*vdd}
 * 10 ps is 17 points a LO cycle; the peaks it reads are the rectified levels,

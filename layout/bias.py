@@ -224,13 +224,13 @@ pmos_devices = [
     ("pmosHV", 0.5, 4.0, ["vdd", "cas"], ["enb"]),
     ("pmosHV", 1.0, 0.5, ["vdd", "holdb"], ["tmr"]),
     ("pmosHV", 2.0, 0.5, ["vdd", "en_core"], ["holdb"]),
-    ("pmosHV", 0.5, 4.0, ["vdd", "coff"], ["en_core"]),
     ("pmosHV", 0.5, 2.0, ["vdd", "enb"], ["en"]),
     ("pmosHV", 2.0, 0.5, ["vdd", "enf"], ["enb"]),
     ("pmosHV", 2.0, 0.5, ["vdd", None, "doff"], ["enf", "en_core"]),     # xnorp1 and xnorp2
     ("pmosHV", 2.0, 0.5, ["vdd", "don"], ["doff"]),
     ("pmosHV", 2.0, 0.5, ["vdd", "replica"], ["don"]),
     ("pmosHV", 1.0, 0.5, ["tmr", "gnd"], ["vdd"]),                       # xtdis
+    ("pmosHV", 0.5, 4.0, ["vdd", "coff"], ["en_core"]),                  # xcoffp, next to its NMOS
 ]
 start, end = mos_group("a", 0.5, pmos_devices, "vdd")
 label("m1", "vdd", start + 0.5, gy("a", FAR["a"] + 0.5))
@@ -241,7 +241,11 @@ stub("a", "vdd", start + 0.15, gy("a", 0.2))
 # xdcp sits in its own NWell, tied to its source cas
 start, end = mos_group("a", end + 3.5, [("pmosHV", 1.0, 0.5, ["cas", "casm"], ["casm"])], "cas")
 
+# The timer's stack and coff's NMOS come first, next to xcoffp, so that coff and vbs stay short.
 nmos_logic = [
+    ("nmosHV", 5.0, 0.5, ["gnd", "vbs"] * 4 + ["gnd"], ["vb"] * 8),    # xvbs
+    ("nmosHV", 4.0, 0.5, ["vbs", "tmr"], ["coff"]),
+    ("nmosHV", 2.0, 0.5, ["gnd", "coff"], ["en_core"]),
     ("nmosHV", 0.5, 4.0, ["vb", "gnd"], ["holdb"]),
     ("nmosHV", 4.0, 0.5, ["tmr", "gnd"], ["enb"]),
     ("nmosHV", 4.0, 0.5, ["holdb", "gnd"], ["tmr"]),
@@ -252,9 +256,6 @@ nmos_logic = [
     ("nmosHV", 1.0, 0.5, ["don", "gnd"], ["doff"]),
     ("nmosHV", 1.0, 0.5, ["cas", "gnd"], ["enb"]),
     ("nmosHV", 2.0, 0.5, ["iref", None, "gnd"], ["enb", "holdb"]),    # xshunt and xshuntb
-    ("nmosHV", 2.0, 0.5, ["coff", "gnd"], ["en_core"]),
-    ("nmosHV", 4.0, 0.5, ["tmr", "vbs"], ["coff"]),
-    ("nmosHV", 5.0, 0.5, ["gnd", "vbs"] * 4 + ["gnd"], ["vb"] * 8),    # xvbs
 ]
 start, end = mos_group("a", end + 2.5, nmos_logic, "gnd")
 top_rail = start
